@@ -1,0 +1,1 @@
+"""Measurements on OLOSH simulation results."""
