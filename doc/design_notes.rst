@@ -28,7 +28,8 @@ ff, 1.98 V                 0.0041      0.022 pA            436
 The current is subthreshold channel current. It falls by a decade for about
 0.12 V of gate drive at ff, 125 C, and the gate is only 0.42 V above the source
 at 1.62 V with a 1.2 V level. The drain junction is negligible in the kit's
-model (5 fS, against 17 pS estimated by hand in the review). Loading the kit
+model (5 fS, which is at this run's numerical floor, against 17 pS estimated
+by hand in the review). Loading the kit
 through its own ff sections gave the same picture at 1 mV of offset: 6.2 nS
 from libs.tech/combined and 4.6 nS from the older libs.tech/ngspice models,
 that is, bounds of 0.28 and 0.39 mV.
