@@ -2,10 +2,8 @@ import math
 
 import pytest
 
-from olosh import leakage, wrdata
+from olosh import leakage
 from olosh.wrdata import MeasurementError
-
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def write_table(path, offsets, total, junction):

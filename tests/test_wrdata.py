@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from olosh import wrdata
 from olosh.wrdata import MeasurementError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def test_reads_pairs(tmp_path):
