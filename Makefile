@@ -1,22 +1,38 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/olosh_sequencer.sv
+export TMPDIR ?= /tmp
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim rtl synth setup test pytest signoff clean
 
-# Mp alone at every droop point; the whole-circuit bench is not built yet
-sim:
-	signoff sim signoff/olosh.toml switch_leakage
+# whole circuit at tt with its sequencer
+sim: rtl
+	signoff sim signoff/olosh.toml system --corner tt
 
-test: pytest signoff
+rtl: build/rtl/olosh_sequencer_cosim.vvp
+
+build/rtl/olosh_sequencer_cosim.vvp: rtl/olosh_sequencer_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+synth: build/rtl/olosh_sequencer.synth.v
+
+build/rtl/olosh_sequencer.synth.v: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -p "read_verilog -sv $(RTL); synth -top olosh_sequencer; check -assert; stat; write_verilog -noattr $@"
+
+setup:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \
+		|| $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages pytest
+
+test: setup rtl synth pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \
-		|| $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages pytest
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
