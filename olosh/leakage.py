@@ -1,22 +1,12 @@
-"""Hold-node leakage of the hold switch against the buffer offset.
-
-Figures printed for the switch_leakage bench, from leak.txt in $SIGNOFF_DIR:
-conductance of Mp near zero offset (channel and drain junction), the leakage
-at the offsets the plan budgets, and the largest offset that keeps the hold
-node within the droop allowance.
-"""
-
-import os
 import sys
-from pathlib import Path
 
-from olosh import wrdata
+from olosh import post, wrdata
 from olosh.wrdata import MeasurementError
 
-# droop allowance: 2 mV over 10 ms on the cap-low MIM (8.84 pF)
+# droop allowance: 2 mV over 10 ms on olosh_hold_cap at cap low
 DROOP_LIMIT_V = 2e-3
 HOLD_TIME_S = 10e-3
-CAP_LOW_F = 8.84e-12
+CAP_LOW_F = 8.81e-12
 ALLOWANCE_A = DROOP_LIMIT_V * CAP_LOW_F / HOLD_TIME_S
 
 FIT_SPAN_V = 1.5e-3
@@ -26,7 +16,7 @@ TOLERANCE_V = 1e-7
 def conductance(offset, current, span=FIT_SPAN_V):
     """Least-squares slope dI/dVos over the points with |offset| <= span."""
     points = [(v, i) for v, i in zip(offset, current) if abs(v) <= span + TOLERANCE_V]
-    if len(points) < 2 or not any(v < -TOLERANCE_V for v, _ in points) or not any(v > TOLERANCE_V for v, _ in points):
+    if not any(v < -TOLERANCE_V for v, _ in points) or not any(v > TOLERANCE_V for v, _ in points):
         raise MeasurementError(f"conductance needs points on both sides of zero within {span} V")
     mean_v = sum(v for v, _ in points) / len(points)
     mean_i = sum(i for _, i in points) / len(points)
@@ -35,7 +25,6 @@ def conductance(offset, current, span=FIT_SPAN_V):
 
 
 def at_offset(offset, current, value):
-    """Current at exactly this offset."""
     for v, i in zip(offset, current):
         if abs(v - value) <= TOLERANCE_V:
             return i
@@ -48,32 +37,21 @@ def worst_leakage(offset, current, magnitude):
 
 
 def figures(path):
-    offset, (total, junction) = wrdata.read(path, 2)
-    g_total = conductance(offset, total)
+    offset, (current,) = wrdata.read(path, 1)
+    g_total = conductance(offset, current)
     if g_total <= 0:
         raise MeasurementError(f"conductance {g_total:.3e} S is not positive: current sign or offset sense swapped")
-    g_junction = conductance(offset, junction)
     return {
         "g_total_ns": g_total * 1e9,
-        "g_channel_ns": (g_total - g_junction) * 1e9,
-        "g_junction_ns": g_junction * 1e9,
-        "leak_1mv_pa": worst_leakage(offset, total, 1e-3) * 1e12,
-        "leak_5mv_pa": worst_leakage(offset, total, 5e-3) * 1e12,
-        "leak_10mv_pa": worst_leakage(offset, total, 10e-3) * 1e12,
+        "leak_1mv_pa": worst_leakage(offset, current, 1e-3) * 1e12,
+        "leak_5mv_pa": worst_leakage(offset, current, 5e-3) * 1e12,
+        "leak_10mv_pa": worst_leakage(offset, current, 10e-3) * 1e12,
         "offset_bound_mv": ALLOWANCE_A / g_total * 1e3,
     }
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "leak.txt"
-    try:
-        result = figures(path)
-    except MeasurementError as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(figures, "leak.txt", argv)
 
 
 if __name__ == "__main__":

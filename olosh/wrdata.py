@@ -1,5 +1,3 @@
-"""Reader for tables written by ngspice's wrdata."""
-
 import math
 from pathlib import Path
 

@@ -1,0 +1,57 @@
+* OLOSH buffer loop gain as a follower, Middlebrook injection between OUT and INN
+.option num_threads=1
+
+vdd vdd 0 {vdd}
+vinp inp 0 {vin}
+
+* Each copy has its own bias cell, because a shared NBIAS would couple the
+* two injections through the sinks' gate capacitance.
+
+* VOLTAGE INJECTION
+xbias_v vdd 0 nbias_v olosh_bias
+xbuf_v vdd 0 inp inn_v out_v nbias_v olosh_buffer
+vinject inn_v out_v dc 0 ac 1
+* bench load, tie gate and MID
+cload_v out_v 0 10p
+ccore_v out_v 0 50f
+
+* CURRENT INJECTION
+xbias_i vdd 0 nbias_i olosh_bias
+xbuf_i vdd 0 inp inn_i out_i nbias_i olosh_buffer
+vforward out_i node_i dc 0
+vreturn node_i inn_i dc 0
+iinject 0 node_i dc 0 ac 1
+cload_i out_i 0 10p
+ccore_i out_i 0 50f
+
+.control
+save v(out_v) v(inn_v) i(vforward) i(vreturn)
+ac dec 50 0.1 100meg
+
+* LOOP GAIN
+let loop_v = -v(out_v)/v(inn_v)
+let loop_i = -i(vforward)/i(vreturn)
+let loop = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+let dc_gain_db = loop_db[0]
+echo "dc_gain_db = $&dc_gain_db"
+
+* CROSSING
+* A loop whose gain never falls through 1, or whose low-frequency phase shows
+* positive feedback, gets no margin printed.
+let negative = abs(loop_deg[0]) lt 90
+let crosses = vecmin(loop_db) lt 0
+if dc_gain_db gt 0 and negative and crosses
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac crossing_deg find loop_deg when loop_db=0 fall=1
+  let ugf_khz = ugf_hz/1e3
+  let phase_margin_deg = 180 + crossing_deg
+  echo "ugf_khz = $&ugf_khz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "no unity-gain crossing with negative feedback"
+end
+.endc
+.end

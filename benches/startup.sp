@@ -1,0 +1,74 @@
+* OLOSH bias start-up from a 100 us supply ramp
+.option num_threads=1
+* Gear, because trapezoidal integration leaves a point-to-point ringing of
+* several percent on the branch current through vmeas.
+.option method=gear
+
+* Started current n*phiT*ln(K)/R, times the output mirror's gain of 2. n is the
+* bulk-referred slope factor of nfet_01v8 in weak inversion, 1.15 to 1.23 in the
+* kit models over the three corners at the pair's 0 to 70 mV of source voltage.
+* It is bulk-referred because the K units' bulk is VSS, not their source.
+.csparam k_pair=8
+.csparam gain_out=2
+.csparam n_slope=1.2
+.param i_force=1u
+.csparam i_force=1u
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 100u {vdd})
+
+xbias vdd 0 nbias olosh_bias
+
+* NEXT STAGE
+* nine unit mirrors, as the buffer takes them
+vmeas vdd dmeas 0
+xload1 dmeas nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload9 vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DEAD START
+* A second bias on a steady supply, released from the zero-current state at t = 0.
+* The ramp alone can start a core with no start-up, through the lag of pb behind
+* VDD, so only this copy shows that the zero-current state is not stable.
+vdd_dead vdd_dead 0 {vdd}
+xdead vdd_dead 0 nbias_dead olosh_bias
+.ic v(xdead.pb)={vdd} v(xdead.na)=0 v(nbias_dead)=0
+vmeas_dead vdd_dead dmeas_dead 0
+xdead1 dmeas_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead2 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead3 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead4 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead5 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead6 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead7 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead8 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdead9 vdd_dead nbias_dead 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* R REFERENCE
+* copy of the cell's resistor string at a known current
+iforce 0 rforce {i_force}
+xref1 rforce ref1 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref2 ref1 ref2 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref3 ref2 ref3 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref4 ref3 0 0 sky130_fd_pr__res_high_po w=0.35 l=72
+
+* run temperature in kelvin
+btemp tkelvin 0 v=temper+273.15
+
+.control
+save time i(vmeas) i(vmeas_dead) v(rforce) v(tkelvin)
+tran 0.5u 500u 0 1u
+let ibranch = i(vmeas)
+let ibranch_dead = i(vmeas_dead)
+let resistance = v(rforce) / i_force
+let phit = boltz * v(tkelvin) / echarge
+let iexpected = gain_out * n_slope * phit * ln(k_pair) / resistance
+wrdata startup.txt ibranch ibranch_dead iexpected
+.endc
+.end
