@@ -1,72 +1,190 @@
 Design notes
 ============
 
-Hold switch leakage
--------------------
+We keep one note per design failure met on the way, with its cause and fix.
+Every figure is from the schematic (kit models, junction areas given, no
+wire loads) and names the ``signoff`` command that made it.
 
-The droop row of the OLOSH specification allows 2 mV over 10 ms at 125 C.
-On the cap-low MIM (8.84 pF at ff_hot) that is 1.77 pA on HOLD. In hold, Mp's
-gate is at VDD and its source side and well follow OUT, so the leakage is Mp's
-conductance times the buffer offset. The plan budgeted 134 pS for the channel
-and expected an offset bound near 5 mV.
+Hold switch length
+------------------
 
-We ran Mp alone first (bench ``switch_leakage``, two fingers of 0.42 um at the
-specification's L of 0.35 um, shared drain on HOLD, ``ad``/``as``/``pd``/``ps``
-given). The figures are from the schematic, run by
-``signoff sim signoff/olosh.toml switch_leakage`` with the kit's combined models:
+The droop row of the OLOSH specification allows 2 mV over 10 ms at 125 C. On
+the cap-low MIM of olosh_hold_cap (8.81 pF) that is 1.762 pA on HOLD. In hold
+Mp's gate is at VDD and its source side and well follow OUT, so the leakage is
+Mp's conductance times the buffer offset.
 
-=========================  ==========  ==================  ===================
-Point (125 C)              G (nS)      Leakage at 5 mV     Offset bound (mV)
-=========================  ==========  ==================  ===================
-ff, 1.62 V                 6.32        34.4 pA             0.28
-ff, 1.62 V, 10 samples     3.34-12.7   18.2-69.2 pA        0.14-0.53
-tt, 1.62 V                 0.380       2.08 pA             4.66
-ss, 1.62 V                 0.022       0.12 pA             80
-ff, 1.98 V                 0.0041      0.022 pA            436
-=========================  ==========  ==================  ===================
+We first ran Mp alone at the specification's L of 0.35 um (two fingers of
+0.42 um). At ff, 1.62 V, 125 C it conducted 6.32 nS near zero offset, 3.3 to
+12.7 nS over 10 mismatch samples, so 5 mV of offset leaked 34 pA and the row
+needed an offset under 0.28 mV (0.14 mV at the worst sample). No untrimmed
+buffer holds that. The lvt device's threshold roll-off leaves only 0.42 V of
+reverse gate drive at 1.62 V and a 1.2 V level, and the subthreshold current
+falls by a decade for about 0.12 V. Width didn't help (12.9 nS at 2 um). Length
+did: 0.40 nS at 0.5 um, 0.10 nS at 0.8 um and 69 pS at 1.0 um. These length
+probes were separate ngspice runs of the same device, not kept as benches.
 
-The current is subthreshold channel current. It falls by a decade for about
-0.12 V of gate drive at ff, 125 C, and the gate is only 0.42 V above the source
-at 1.62 V with a 1.2 V level. The drain junction is negligible in the kit's
-model (5 fS, which is at this run's numerical floor, against 17 pS estimated
-by hand in the review). Loading the kit
-through its own ff sections gave the same picture at 1 mV of offset: 6.2 nS
-from libs.tech/combined and 4.6 nS from the older libs.tech/ngspice models,
-that is, bounds of 0.28 and 0.39 mV.
+Cause: the specification fixes Mp at L 0.35 um.
 
-Width doesn't help. Two fingers of 0.6, 1.0 and 2.0 um gave 5.2, 5.9 and
-12.9 nS at ff, 1.62 V, 125 C, because the narrow-width shift of the minimum
-device is small. Length does. Two fingers of 0.42 um gave 0.40 nS at L 0.5 um,
-0.10 nS at 0.8 um and 69 pS at 1.0 um. Conduction at ss, -40 C, 1.62 V with a
-0.9 V input is no reason for L 0.35 um. There, with the gate at 0 V, two fingers
-of 0.42 um measured 23 kOhm at L 0.35 um, 37 kOhm at 0.5 um and 78 kOhm at
-1.0 um, which on 10 pF is 0.8 us or less against an 80 us sample. These
-probes were separate ngspice runs of the same device and model files, not kept
-as benches.
+Fix: Mp is two 0.42 um fingers at L 1.0 um, as the architecture's section Hold
+switch length gives it. The bench ``switch_leakage`` now drives the
+olosh_hold_switch cell itself in hold (SMP low, TIE high, OUT at HOLD plus the
+offset). ``signoff sim signoff/olosh.toml switch_leakage --corner ff_hot --at
+vdd=1.62 --samples 10`` gave:
 
-An untrimmed buffer can't hold 0.28 mV, let alone 0.14 mV, over corners and
-mismatch. From the kit's mismatch, a pair's offset sigma is Avt·sqrt(2/WL), with
-Avt 3.4 mV·um for the nfet_01v8 pair and 10.9 mV·um for the pfet_01v8_lvt load,
-which counts at about 0.4 of the pair's gm. A total sigma near 0.1 mV, half the
-variance each, needs about 4,700 um² per pair device and 7,800 um² per load
-device. Even at a third of Cox·WL, as in weak inversion, the two load devices
-put about 40 pF on the mirror node. With the 15 uS of gm that half of a 1 uA
-tail gives, that pole sits near 60 kHz, far below the 0.4 MHz unity-gain
-frequency that the acquisition row needs, and the supply row leaves no current
-to move it. The plan's own buffer (40 um² pair, 100 um² load) has a sigma near
-1 mV.
+===========================  ================  ===============  ==================
+Point (125 C)                G (pS)            At 5 mV (pA)     Offset bound (mV)
+===========================  ================  ===============  ==================
+ff, 1.62 V                   85.2              0.438            20.7
+ff, 1.62 V, 10 samples       75.2 to 100.5     0.386 to 0.519   17.5 to 23.4
+===========================  ================  ===============  ==================
 
-Off input-gate leakage adds to the offset when IN collapses in hold (second
-review, case 1). Minimum lvt devices at ff, 1.62 V, 125 C with IN at 0 V and
-MID at 1.2 V leak 0.28 nA (NMOS) and 0.96 nA (PMOS). Through a minimum lvt tie
-gate of 16 kOhm that is about 20 uV, small against 5 mV but 7 % of the 0.28 mV
-bound.
+The 85.2 pS include 16.7 pS of drain junction (see below), so the channel alone is
+near the 68 pS of the first probe. The whole ``signoff run`` puts the row's
+worst at 0.438 pA against 1.76 pA, with 0.117 pA at tt. At ss, -40 C, 1.62 V
+two fingers at L 1.0 um still pass 0.9 V with 78 kOhm, 0.8 us on 10 pF (a
+probe run, not kept), and the acquisition row settles at every corner.
 
-Cause: the specification fixes Mp at L 0.35 um, where the lvt device's
-roll-off leaves only 0.42 V of reverse gate drive at 1.62 V.
+Mp's drain junction was zeroed by a short pd
+--------------------------------------------
 
-Fix: none inside the specification. The cells are not built. The choices for
-the next review are a longer Mp (L 0.5 um restores the plan's 5 mV bound at
-ff; L 1.0 um gives about 25 mV), or an offset-cancelled buffer whose residual
-offset stays under 0.14 mV over corners and mismatch. Either changes the
-architecture and needs the design review before it is built.
+The first hold switch cell gave Mp's inner drain pd = 0.29 um, its length
+along the diffusion. The kit's models run with permod = 1, which subtracts the
+gate edge from pd. With pd below W the sidewall went to zero and the drain
+junction read 5 fS instead of the 17 pS that jss and jsws give by hand.
+
+Cause: a perimeter that left out the gate edges.
+
+Fix: pd = 0.71 um per finger, which counts the gate edge, and ad = 0.0609 um²,
+half of the shared 0.42 by 0.29 um drain. The junction now reads 16.7 pS at ff,
+1.62 V, 125 C, and every MOS in circuit/ gives pd and ps with the gate edge in.
+
+The cap-low MIM is 8.81 pF
+--------------------------
+
+The plan budgeted 8.84 pF for the cap-low MIM. olosh_hold_cap (16 units of
+cap_mim_m3_1, 17.53 um square) measures 10.00 pF at tt, 8.81 pF cap low and
+11.27 pF cap high, so the droop allowance is 1.762 pA rather than 1.77 pA.
+``olosh.leakage`` uses 8.81 pF for the offset bound, and the project row
+switch_leakage holds the leakage at 5 mV to 1.76 pA.
+
+Buffer offset of the first draft
+--------------------------------
+
+The first olosh_buffer had 3.5 mV of systematic offset at tt. Its second stage
+(xm6) sat in weak inversion and the mirror output device (xm4) ran near
+triode, so the two load devices did not carry equal currents.
+
+Cause: a second stage sized without regard to the load's operating point.
+
+Fix: xm6 at W 5 L 1 for moderate inversion at 3.5 uA, with an output sink of 7
+units. The mirror's drains now sit 83 mV apart at tt (d1 1.111 V, d2 1.194 V at
+vin 1.2 V), and xm4 is saturated. ``signoff run`` prints offset_mv from
+hold_error at 0.39 mV at tt, 0.31 mV at ss_cold and 0.76 mV at ff_hot at vin
+1.2 V. The worst of 10 mismatch samples is 3.4 mV (ff_hot, sample 8), and
+error_mv stays within 3.74 mV.
+
+Buffer bandwidth
+----------------
+
+The first compensated buffer crossed unity gain at 174 kHz with little margin.
+The mirror pole (load gate capacitance over the load's gm) sat near the
+crossing.
+
+Cause: too little gm in the mirror load for its gate capacitance.
+
+Fix: load W 7 L 15 (105 um² each, for matching), Cc 3.5 pF of MIM (42 um
+square) and Rz near 85 kOhm of res_high_po at w 0.35 l 90, placing the zero
+near the output pole. In ``signoff run`` the loop bench gives a unity-gain
+frequency of 414 kHz at tt, 353 kHz at ss_cold and 475 kHz at ff_hot (vin
+0.9 V), and worst phase margins over vin 0.9, 1.05 and 1.2 V of 68.0, 76.0
+and 61.7 degrees.
+
+Loop bench copies coupled through NBIAS
+---------------------------------------
+
+The loop bench runs two copies of the follower for Middlebrook's voltage and
+current injections. With one bias shared between them, the injection into one
+copy moved NBIAS and so the other copy's tail, and the bench printed a false
+56 degrees at tt.
+
+Cause: a shared bias node between the two measurement copies.
+
+Fix: each copy has its own olosh_bias.
+
+Bias core and start-up
+----------------------
+
+Several drafts of olosh_bias missed:
+
+- With the resistor and the K units on the PMOS side, the core ran at 1.8 to
+  2.5 times nφT·lnK/R, because the pfet_01v8_lvt units were not in weak
+  inversion. The core now has nfet_01v8 units at W 8 L 2 (inversion
+  coefficient near 0.1 at 0.25 uA) with K = 8 and 290 kOhm of res_high_po. The
+  started current is 1.18 to 1.21 times nφT·lnK/R over the three corners.
+- A single long pfet_01v8 pull-up as start-up kept drawing 0.54 uA after start
+  and did not start the core at ss, -40 C. It became a chain of 8 pfet_01v8 at
+  W 0.42 L 15 with their gates on na, sensed by a copy of xn1 and driving a
+  small injector onto pb.
+- A start-up sense on NBIAS was lifted by leakage in the zero-current state at
+  ff_hot, so it released the injector too early. The sense is now a copy of
+  xn1 on na.
+- A chain of 5 devices drew 97 nA after start at ff_hot. With 8 it draws
+  18 nA at tt and 60 nA at ff_hot, still above the plan's 50 nA line, and
+  inside the supply row (5.62 uA at tt).
+- The startup bench rang by several percent from point to point with
+  trapezoidal integration, which defeats a 2 % band. It runs with
+  method=gear.
+
+Row startup gives 85.7 us at tt, 104.0 us at ss_cold and 85.2 us at ff_hot,
+mostly the 100 us supply ramp. A bias with its start-up injector's gate on VSS
+still starts on the ramp at every corner, through the lag of pb behind VDD, so
+the ramp alone can't show start-up. The bench therefore also releases a second
+bias from its zero-current state on a steady supply (row dead_start: 2.6, 3.6
+and 1.6 us). With the injector's gate on VSS that copy stays dead at tt and
+ss_cold, but leakage starts it at 35.6 us at ff_hot. These slip trials were
+hand edits of a copy, not yet a planted fault.
+
+Less-than in ngspice's control language
+---------------------------------------
+
+``let pair_vds_v = (v_d1 < v_d2) * ...`` in hold_error's control section did
+not compare. ngspice took ``<`` as an input redirection and the line failed.
+
+Cause: shell-like parsing of control lines.
+
+Fix: ``lt`` and ``ge`` in control expressions.
+
+Unknown band of the clock bridge
+--------------------------------
+
+The first system bench gave its adc_bridge an in_low below its in_high.
+Between them the digital input is unknown, and Icarus behind d_cosim saw an
+edge into and out of the unknown state, so the sequencer counted two rising
+edges per clock period and the phases came out at half length.
+
+Cause: an unknown state on clock edges.
+
+Fix: in_low = in_high = vdd/2, with explicit 2 ns delays on the bridges.
+
+Lead current read the sample edge
+---------------------------------
+
+The first lead_current_na read up to 255 nA. The peak was
+the capacitive kick of the input gate closing at smp's rising edge, which ended
+the window.
+
+Cause: a window that included the edge it ended on.
+
+Fix: the lead window ends 0.1 us before smp's rising edge. ``signoff run``
+gives 0.12 nA at tt, 0.13 nA at ss_cold and 1.36 nA at ff_hot against the
+project row's 100 nA, and tests/test_system.py holds the window's end.
+
+Open points of the first cut
+----------------------------
+
+- Buffer slew at ss_cold is 0.14 V/us, with 0.69 uA of PTAT tail there,
+  against the plan's 0.17 V/us. The acquisition row still settles within
+  about 10 us (7.4e-7 mV at 50 us).
+- The schematics carry no estimated wire loads yet.
+- The start-up fault isn't caught by any row at ff_hot (see Bias core and
+  start-up).
