@@ -4,6 +4,8 @@
 
 .param vin=1.2
 
+.include ../circuit/olosh_core.spice
+
 * supply
 vdd vdd 0 {vdd}
 
@@ -20,25 +22,20 @@ xsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__inv_1
 vtie tie_in 0 {vdd}
 xtie tie_in 0 0 vdd vdd tie sky130_fd_sc_hd__inv_1
 
-* cells as in the core
-xin vdd 0 in mid smp olosh_input_gate
-xsw vdd 0 mid hold out smp tie olosh_hold_switch
-xcap hold 0 olosh_hold_cap
+xcore vdd 0 in out smp tie olosh_core
+cload out 0 10p
+.ic v(xcore.hold)={vin}
 
-* buffer output stand-in
-cout out 0 10p
-.ic v(hold)={vin} v(out)={vin}
-
-.save v(vdd) v(smp) v(hold) v(xsw.gp) v(xin.gn) v(xin.gpb)
+.save v(vdd) v(smp) v(xcore.hold) v(xcore.xsw.gp) v(xcore.xin.gn) v(xcore.xin.gpb)
 .tran 0.1n 6.5u
 
 .control
 run
 let half = v(vdd)[0] / 2
 meas tran t_smp when v(smp)=$&half fall=1
-meas tran t_mp_off when v(xsw.gp)=$&half rise=1
-meas tran t_gn_off when v(xin.gn)=$&half fall=1
-meas tran t_gpb_off when v(xin.gpb)=$&half rise=1
+meas tran t_mp_off when v(xcore.xsw.gp)=$&half rise=1
+meas tran t_gn_off when v(xcore.xin.gn)=$&half fall=1
+meas tran t_gpb_off when v(xcore.xin.gpb)=$&half rise=1
 let t_open = t_gn_off
 if t_gpb_off > t_gn_off
   let t_open = t_gpb_off
@@ -46,8 +43,8 @@ end
 let mp_lead_ns = (t_open - t_mp_off) * 1e9
 let t_before = t_smp - 10n
 let t_after = t_smp + 5u
-meas tran hold_before find v(hold) at=$&t_before
-meas tran hold_after find v(hold) at=$&t_after
+meas tran hold_before find v(xcore.hold) at=$&t_before
+meas tran hold_after find v(xcore.hold) at=$&t_after
 let pedestal_mv = abs(hold_after - hold_before) * 1e3
 echo "mp_lead_ns = $&mp_lead_ns"
 echo "pedestal_mv = $&pedestal_mv"

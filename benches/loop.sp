@@ -4,6 +4,17 @@
 vdd vdd 0 {vdd}
 vinp inp 0 {vin}
 
+* SOURCE, asleep at 0 V in hold
+vsrc src 0 0
+rsrc src in 20k
+csrc in 0 5p
+
+* CONTROL: hold, SMP low and TIE high
+vsmpb smpb 0 {vdd}
+vtieb tieb 0 0
+xdsmp smpb 0 0 vdd vdd smp sky130_fd_sc_hd__inv_1
+xdtie tieb 0 0 vdd vdd tie sky130_fd_sc_hd__inv_1
+
 * Each copy has its own bias cell, because a shared NBIAS would couple the
 * two injections through the sinks' gate capacitance.
 
@@ -11,9 +22,10 @@ vinp inp 0 {vin}
 xbias_v vdd 0 nbias_v olosh_bias
 xbuf_v vdd 0 inp inn_v out_v nbias_v olosh_buffer
 vinject inn_v out_v dc 0 ac 1
-* bench load, tie gate and MID
+* NEXT STAGE: bench load, tie gate, MID and the input gate, with INP as HOLD
 cload_v out_v 0 10p
-ccore_v out_v 0 50f
+xsw_v vdd 0 mid_v inp out_v smp tie olosh_hold_switch
+xin_v vdd 0 in mid_v smp olosh_input_gate
 
 * CURRENT INJECTION
 xbias_i vdd 0 nbias_i olosh_bias
@@ -22,7 +34,8 @@ vforward out_i node_i dc 0
 vreturn node_i inn_i dc 0
 iinject 0 node_i dc 0 ac 1
 cload_i out_i 0 10p
-ccore_i out_i 0 50f
+xsw_i vdd 0 mid_i inp out_i smp tie olosh_hold_switch
+xin_i vdd 0 in mid_i smp olosh_input_gate
 
 .control
 save v(out_v) v(inn_v) i(vforward) i(vreturn)

@@ -95,9 +95,10 @@ Cause: too little gm in the mirror load for its gate capacitance.
 Fix: load W 7 L 15 (105 um² each, for matching), Cc 3.5 pF of MIM (42 um
 square) and Rz near 85 kOhm of res_high_po at w 0.35 l 90, placing the zero
 near the output pole. In ``signoff run`` the loop bench gives a unity-gain
-frequency of 414 kHz at tt, 353 kHz at ss_cold and 475 kHz at ff_hot (vin
-0.9 V), and worst phase margins over vin 0.9, 1.05 and 1.2 V of 68.0, 76.0
-and 61.7 degrees.
+frequency of 415 kHz at tt, 353 kHz at ss_cold and 476 kHz at ff_hot (vin
+0.9 V), and worst phase margins over vin 0.9, 1.05 and 1.2 V of 68.1, 76.1
+and 61.8 degrees. The bench loads OUT with 10 pF and with the hold switch and
+input gate cells in hold, as the core does.
 
 Loop bench copies coupled through NBIAS
 ---------------------------------------

@@ -34,7 +34,7 @@ row asks for them.
 | Droop, stretch | at most 0.5 mV | 0.288 mV | ff, 1.62 V, sample 8 |
 | Held output minus input | within ±12 mV | 3.74 mV | ff_hot, vin 1.2 V, sample 8 |
 | Settling 50 us after a step, rising and falling | at most 0.5 mV | 7.4e-7 mV | ss_cold |
-| Buffer phase margin, 10 pF load | at least 50 deg | 61.7 deg | ff_hot, vin 1.2 V |
+| Buffer phase margin, 10 pF load | at least 50 deg | 61.8 deg | ff_hot, vin 1.2 V |
 | Bias settled from a 100 us supply ramp | at most 200 us | 104 us | ss_cold |
 | Supply current over a refresh | at most 10 uA | 5.62 uA | tt |
 | Whole circuit with its sequencer, typical | within ±12 mV | 0.63 mV | tt |
