@@ -38,8 +38,8 @@ ff, 1.62 V                   85.2              0.438            20.7
 ff, 1.62 V, 10 samples       75.2 to 100.5     0.386 to 0.519   17.5 to 23.4
 ===========================  ================  ===============  ==================
 
-The 85.2 pS include 16.7 pS of drain junction (see below), so the channel alone is
-near the 68 pS of the first probe. The whole ``signoff run`` puts the row's
+The 85.2 pS include 16.3 pS of drain junction (see below), so the channel alone
+is 68.9 pS, near the 68 pS of the first probe. The whole ``signoff run`` puts the row's
 worst at 0.438 pA against 1.76 pA, with 0.117 pA at tt. At ss, -40 C, 1.62 V
 two fingers at L 1.0 um still pass 0.9 V with 78 kOhm, 0.8 us on 10 pF (a
 probe run, not kept), and the acquisition row settles at every corner.
@@ -55,8 +55,11 @@ junction read 5 fS instead of the 17 pS that jss and jsws give by hand.
 Cause: a perimeter that left out the gate edges.
 
 Fix: pd = 0.71 um per finger, which counts the gate edge, and ad = 0.0609 um²,
-half of the shared 0.42 by 0.29 um drain. The junction now reads 16.7 pS at ff,
-1.62 V, 125 C, and every MOS in circuit/ gives pd and ps with the gate edge in.
+half of the shared 0.42 by 0.29 um drain. At ff, 1.62 V, 125 C the junction is
+16.3 pS, the difference between the bench as it stands and a copy of the cell
+with Mp's ad and pd set to zero (68.9 pS, a run of ``signoff sim ...
+switch_leakage`` on that copy, not kept). Every MOS in circuit/ gives pd and ps
+with the gate edge in.
 
 The cap-low MIM is 8.81 pF
 --------------------------

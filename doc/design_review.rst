@@ -46,7 +46,7 @@ another command is named. Where a test is not built yet, the item stands in
        and ff_hot's MIM is 8.8 pF.
      - serious
      - Mp in two fingers with HOLD the shared inner drain, each term
-       budgeted against the measured 8.81 pF. The junction, 16.7 pS once pd
+       budgeted against the measured 8.81 pF. The junction, 16.3 pS once pd
        counts the gate edge, is part of the measured conductance.
      - Bench ``switch_leakage`` prints g_total_ns and the leakage at 1, 5
        and 10 mV. The model's fit of the same curve is pending under
