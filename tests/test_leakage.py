@@ -3,16 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write_table
 from olosh import leakage
 from olosh.wrdata import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
-
-
-def write_table(path, offsets, current):
-    rows = [f"{v: .8e} {i: .8e}" for v, i in zip(offsets, current)]
-    path.write_text("\n".join(rows) + "\n")
-    return path
 
 
 def sweep():

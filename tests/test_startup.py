@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import conftest
 from olosh import startup
 from olosh.wrdata import MeasurementError
 
@@ -23,10 +24,7 @@ def first_order(delay, tau, final=FINAL):
 
 
 def write_table(path, ramp, dead, expected=None):
-    expected = expected or [EXPECTED] * len(ramp)
-    rows = [f"{t: .8e} {r: .8e} {t: .8e} {d: .8e} {t: .8e} {e: .8e}" for t, r, d, e in zip(times(), ramp, dead, expected)]
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    return conftest.write_table(path, times(), ramp, dead, expected or [EXPECTED] * len(ramp))
 
 
 def test_first_order_settling(tmp_path):
