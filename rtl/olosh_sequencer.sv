@@ -60,9 +60,8 @@ module olosh_sequencer (
   logic                 leading;  // wake raised inside the hold
   logic                 lead_due;
 
-  // True when the next hold cycle falls in the last three, or the accepted
-  // length has already been passed; compared as >= so no change can run the
-  // count to its wrap.
+  // True once four hold cycles are left, or the accepted length has already
+  // been passed. Compared as >= so no change can run the count to its wrap.
   assign lead_due = (count + CountBits'(LeadCycles)) >= hold_length;
 
   always_ff @(posedge clk or negedge reset_n)
