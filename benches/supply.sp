@@ -1,5 +1,8 @@
 * OLOSH supply current over a sample and 200 us of hold
 .option num_threads=1
+* Gear, because trapezoidal integration makes i(vdd) alternate from point to
+* point by up to 12 uA while the input gate is closed.
+.option method=gear
 .param vin=1.2
 
 .include ../circuit/olosh_core.spice

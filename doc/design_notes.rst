@@ -148,6 +148,20 @@ and 1.6 us). With the injector's gate on VSS that copy stays dead at tt and
 ss_cold, but leakage starts it at 35.6 us at ff_hot. These slip trials were
 hand edits of a copy, not yet a planted fault.
 
+Supply current rang with trapezoidal integration
+------------------------------------------------
+
+With ngspice's default trapezoidal integration, the supply bench's i(vdd)
+alternated from point to point between about 11.5 uA and -0.3 uA while the
+input gate was closed. The time average was right (5.62 uA at tt), but the
+waveform was not.
+
+Cause: trapezoidal ringing on a source current.
+
+Fix: the supply bench runs with method=gear, as the startup bench does. The
+current is then smooth at 5.618 uA through the sample and the hold, and
+idd_ua is unchanged (``signoff sim signoff/olosh.toml supply --corner tt``).
+
 Less-than in ngspice's control language
 ---------------------------------------
 
