@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/olosh_sequencer.sv
+LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth setup test pytest signoff clean
+.PHONY: sim rtl synth layout setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -20,6 +22,15 @@ synth: build/rtl/olosh_sequencer.synth.v
 build/rtl/olosh_sequencer.synth.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/rtl/synth.log -p "read_verilog -sv $(RTL); synth -top olosh_sequencer; check -assert; stat; write_verilog -noattr $@"
+
+# drawn cells, one Magic script each
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$<: no GDS written, see build/layout/$*.log"; exit 1; }
 
 setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \

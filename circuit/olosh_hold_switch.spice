@@ -7,13 +7,14 @@ xdrivemp gp SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Mp, two fingers around a shared drain on HOLD
-* L 1.0 um for low channel leakage at ff, 1.62 V, 125 C. Each finger carries
+* L 2.0 um for low channel leakage at fs, 1.62 V, 125 C, where the kit's fs
+* models give Mp its highest off current. Each finger carries
 * half of the 0.42 x 0.29 um inner drain. pd includes the gate edges, because
 * the kit's permod = 1 subtracts them, and a pd below w would zero the drain
 * sidewall junction that HOLD leaks through.
-xmp1 HOLD gp MID MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0
+xmp1 HOLD gp MID MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0
 + ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xmp2 HOLD gp MID MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0
+xmp2 HOLD gp MID MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0
 + ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * tie gate driver, minimum
