@@ -5,7 +5,7 @@ LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth layout setup test pytest signoff clean
+.PHONY: sim rtl synth layout crossings pictures setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -36,14 +36,14 @@ setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \
 		|| $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages pytest
 
-test: setup rtl synth pytest signoff
+test: setup rtl synth layout pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -52,3 +52,14 @@ signoff: rtl
 
 clean:
 	rm -rf build spec .pytest_cache
+
+# corners' crossings of the specification's ranges, outside CI; a miss is recorded too
+crossings: rtl
+	-signoff run signoff/crossings/olosh_crossings.toml
+	$(PYTHON) doc/crossings_table.py build/signoff/olosh_crossings/spec/values.csv > doc/crossings_table.rst
+
+# layout pictures for the docs, from the built GDS
+pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@

@@ -2,8 +2,10 @@ Design notes
 ============
 
 We keep one note per design failure met on the way, with its cause and fix.
-Every figure is from the schematic (kit models, junction areas given, no
-wire loads) and names the ``signoff`` command that made it.
+Each figure names the ``signoff`` command that made it and whether it comes
+from the schematic or the extracted layout. Schematic figures use the kit's
+models with junction areas given. Notes written before the wire loads went in
+say so.
 
 Hold switch length
 ------------------
@@ -26,7 +28,8 @@ probes were separate ngspice runs of the same device, not kept as benches.
 Cause: the specification fixes Mp at L 0.35 um.
 
 Fix: Mp is two 0.42 um fingers at L 1.0 um, as the architecture's section Hold
-switch length gives it. The bench ``switch_leakage`` now drives the
+switch length gives it. (The fs corner later took it to L 2.0 um, see Droop
+margin at the fs corner.) The bench ``switch_leakage`` now drives the
 olosh_hold_switch cell itself in hold (SMP low, TIE high, OUT at HOLD plus the
 offset). ``signoff sim signoff/olosh.toml switch_leakage --corner ff_hot --at
 vdd=1.62 --samples 10`` gave:
@@ -196,6 +199,88 @@ Cause: a window that included the edge it ended on.
 Fix: the lead window ends 0.1 us before smp's rising edge. ``signoff run``
 gives 0.12 nA at tt, 0.13 nA at ss_cold and 1.36 nA at ff_hot against the
 project row's 100 nA, and tests/test_system.py holds the window's end.
+
+Droop margin at the fs corner
+-----------------------------
+
+The kit's fs models give Mp nearly four times its ff off current, and the
+fourth locked corner fs_hot (fs, 1.62 V, 125 C, res and cap low) found it. With
+Mp at L 1.0 um the droop row's worst of 10 samples was 0.947 mV there (sample
+8), against 0.288 mV at ff_hot. That meets the row's 2 mV but misses the
+stretch row's 0.5 mV. At fs, 125 C, 1.62 V the hold switch cell conducts
+271 pS, so 5 mV of offset leaks 1.41 pA of the 1.76 pA allowance, and the
+buffer's offset (1.07 mV nominal at fs, 3.63 mV at sample 8) and not the
+held-error budget sets the droop.
+
+Cause: an Mp length chosen at ff, and a buffer whose systematic offset was
+largest at fs.
+
+We set the stretch row at fs_hot as the target and made three attempts. Each
+figure is the worst of the locked 10 samples from ``signoff sim
+signoff/olosh.toml droop --corner fs_hot --at vdd=1.62 --samples 10``
+(125 C), on the schematic without wire loads, each on a copy of the project
+with the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Droop, worst of 10 (mV)
+     - Other figures
+   * - 1
+     - Mp at L 1.5 um
+     - 0.566 (missed)
+     -
+   * - 2
+     - Mp at L 2.0 um
+     - 0.456 (met)
+     - 122.5 pS at fs, 125 C, 1.62 V (111 to 137 pS over 10 samples).
+       Pedestal 0.76 mV at fs_hot, mp_lead 2.48 ns at ff_hot.
+   * - 3
+     - Mp at L 2.0 um, and the buffer's second stage at 5 uA with xm6 at
+       W 7 L 1.5, the load's current density
+     - 0.312 (met)
+     - Nominal offset -0.01 to 0.20 mV over the four corners, against 0.31
+       to 1.07 mV before. Worst phase margin 66.2 degrees (fs_hot) against
+       59.6. Supply current 7.16 uA at tt.
+
+The third attempt is the design. The offset came from the mirror's drains
+sitting 116 mV apart at fs (d1 1.133 V, d2 1.249 V), because xm6 at W 5 L 1
+ran at a lower current density than the load and so at a lower VSG. Giving
+xm6 the load's density pulls d2 onto d1. A first try of that at 3.5 uA (xm6
+at W 3 L 1, or W 5 L 1.5) nulled the offset to within 0.36 mV but cut the
+phase margin at fs_hot to 54.2 and 52.6 degrees, because xm6's gm sets the
+output pole. At 5 uA with W 7 L 1.5 both hold. Note that the sample draws
+change whenever the netlist's instances change, so each attempt's 10 samples
+are not the same dice. The pair and load went to four and two units a side in
+the same change, for the common-centroid layout.
+
+Later figures with wire loads and the extracted cells are in the README's
+results.
+
+Cc over 30 um
+-------------
+
+Cc was one cap_mim_m3_1 of 42 by 42 um. The kit's Magic generator draws no
+side over 30 um and quietly clips it, which would fail the buffer's LVS.
+
+Cause: a MIM sized without the generator's limit.
+
+Fix: Cc is four 21 um units, in the schematic as in the layout, and the loop
+bench was rerun with them (worst phase margin 66.2 degrees at fs_hot, above).
+
+Wire loads
+----------
+
+The first figures had junction areas but no wiring capacitance. The undrawn
+cells (olosh_input_gate, olosh_bias) now carry a capacitor to VSS on each
+net, and olosh_core carries one on each net between cells, from an estimated
+route length at 0.085 fF/um (met1 at 0.14 um over field, from the area and
+fringe capacitance of the kit's Magic extraction rules). The drawn cells carry
+none of their own, because their extraction replaces them. The largest are
+6.8 fF on the bias's na and on OUT. Startup and dead start at tt moved by
+under 0.2 us (85.5 and 2.6 us).
 
 Open points of the first cut
 ----------------------------
