@@ -20,7 +20,7 @@ def droop_at_ff_low_supply(project):
 
 
 def project_copy(destination, options):
-    for folder in ("benches", "circuit", "olosh", "signoff"):
+    for folder in ("benches", "circuit", "olosh", "signoff", "build/layout"):
         shutil.copytree(ROOT / folder, destination / folder)
     deck = destination / "benches/droop.sp"
     text = deck.read_text()
