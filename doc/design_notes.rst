@@ -282,12 +282,83 @@ none of their own, because their extraction replaces them. The largest are
 6.8 fF on the bias's na and on OUT. Startup and dead start at tt moved by
 under 0.2 us (85.5 and 2.6 us).
 
-Open points of the first cut
-----------------------------
+Layout
+------
+
+The hold switch, the hold capacitor and the buffer are drawn by one Magic
+script each in layout/ (``make layout``), from the kit's own device
+generators. Each has a configuration of kind analog of its own in signoff/,
+where drc (KLayout's deck and Magic's full rules) and lvs pass, and the
+whole-circuit rows simulate their extracted netlists (capacitance only).
+doc/layout_*.png are rendered from the GDS by layout/render.py (``make
+pictures``).
+
+The drawn cells met these failures on the way:
+
+- Magic's via1 type includes its metal border, so via1 painted as 0.15 um
+  squares wrote no cut at all and Magic flagged the vias. It is painted at
+  0.26 um.
+- ``units microns`` made ``box values`` return microns, and the hold switch
+  script's placement moved every device by half its width, with li.3, met1.2
+  and nwell.2a errors. The script works in internal units.
+- A label drawn on a contact moved from metal1 to the contact layer, and the
+  port went with it. Labels sit on plain metal.
+- The generator places a snake resistor and a MIM array off the box's
+  corner. Rz landed 0.27 um off and Cc about 24 um off, over the pair's
+  routing, with li and capm.8 errors and an LVS short onto INP. Each such
+  device is now generated at the origin and moved to its place by its
+  bounding box.
+- Lone met3 pads of 0.4 um in the buffer's via2 and via3 stacks failed
+  met3.6 (area). They are 0.5 um square.
+- Rz as three snake legs of l 30 extracted as l 86.1, because the bends count
+  for less than their drawn length. Legs of l 31.3 extract as 90.0.
+- A metal1 pad around the tie gate's contact missed met1.5 by 0.03 um and was
+  widened.
+
+Results of the cells' own configurations (``signoff run signoff/CELL.toml``,
+extracted):
+
+- olosh_hold_switch, 10.9 by 5.1 um: HOLD leakage at 5 mV worst 0.632 pA at
+  fs, 125 C, 1.62 V, as on the schematic. HOLD couples 0.089 fF to gp,
+  0.18 fF to MID and nothing else over 0.13 fF. Fault well_strap (Mp's n-tap
+  on VDD) is caught by lvs.
+- olosh_hold_cap, 84.6 by 78.8 um: 10.51 pF at tt and 9.31 pF at cap low
+  (see below).
+- olosh_buffer, 100.0 by 59.3 um: offset within -1.62 and +1.41 mV over 10
+  samples at every corner, and 0.06 to 0.32 mV nominal. The plan's nine sinks
+  became twelve, because the second stage now runs at 5 uA. With fault
+  pair_width the offset is -82 to -128 mV, more than the plan's 60 to 80 mV,
+  because the 0.42 um units also have a higher threshold. That copy also
+  fails drc, where the narrow units share diffusion with wide ones, which
+  does not matter to the row that catches it.
+
+Extracted MIM capacitance reads high
+------------------------------------
+
+The extracted olosh_hold_cap reads 10.51 pF at tt against 10.00 pF on the
+schematic. Of the 503 fF more, about 457 fF appear with the generator's bare
+4 by 4 array, 28 fF a unit, which is metal4 over metal3 inside each unit.
+The MIM's top plate screens that field and the kit's MIM model already
+counts the plate, so this is counted twice. Our own joins add about 46 fF.
+
+Cause: Magic's extraction rules for the kit count metal4 to metal3 where the
+MIM lies between them.
+
+Effect: every extracted row sees about 5 % more hold capacitance than the
+silicon would. At cap low the true value is near 8.85 pF, 0.6 % above the
+8.8 pF of the capacitor's own row, while the row prints 9.31 pF. The droop
+rows read about 5 % low. We have not mended the extraction rules, and the
+droop figures in the README are given as extracted.
+
+Open points
+-----------
 
 - Buffer slew at ss_cold is 0.14 V/us, with 0.69 uA of PTAT tail there,
   against the plan's 0.17 V/us. The acquisition row still settles within
-  about 10 us (7.4e-7 mV at 50 us).
-- The schematics carry no estimated wire loads yet.
-- The start-up fault isn't caught by any row at ff_hot (see Bias core and
-  start-up).
+  about 10 us.
+- Fault startup_dead (the injector's gate on VSS) is caught by row
+  dead_start at tt and ss_cold, where the dead bias never starts. At ff_hot
+  and fs_hot leakage starts it within the row's 200 us, so a start-up that
+  fails only hot would pass.
+- The supply current is above 10 uA at two of the crossings (doc/crossings),
+  which the specification's typical-only row does not judge.

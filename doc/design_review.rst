@@ -5,10 +5,14 @@ The plan was reviewed against the OLOSH specification before the cells were
 designed, and again after the first measurement of Mp changed it. R1 to R11
 came from the first round, R12 to R14 from the second, and S1 and S2 from a
 separate reading of the plan and the specification. The reviewers worked by
-hand and ran nothing except the Mp runs behind R9 and R12.
+hand and ran nothing except the Mp runs behind R9 and R12. A third round,
+R15 to R21, read the built circuit's netlists and waveforms, probed Mp with
+the kit's models and reread the revised plan.
 
 The last column names what the project runs for each finding. Figures are
-from the schematic, the whole ``signoff run signoff/olosh.toml`` unless
+from the whole ``signoff run signoff/olosh.toml`` on the extracted core (hold
+switch, hold capacitor and buffer from their layouts, input gate and bias
+from their schematics with wire loads), at the four locked corners, unless
 another command is named. Where a test is not built yet, the item stands in
 ``signoff/pending``.
 
@@ -27,8 +31,8 @@ another command is named. Where a test is not built yet, the item stands in
      - serious
      - nfet_01v8 pair at W 10 L 4, pfet_01v8_lvt load at W 7 L 15 (105 um²)
        and second stage, in weak to moderate inversion.
-     - Rows ``pair_vds`` (worst 0.29 V, ss_cold) and ``pair_vds_hot`` (worst
-       0.40 V, ss, 125 C, 1.62 V), from hold_error. Met.
+     - Rows ``pair_vds`` (worst 0.31 V, ss_cold) and ``pair_vds_hot`` (worst
+       0.42 V, ss, 125 C, 1.62 V), from hold_error. Met.
    * - R2
      - A bias stuck at zero current meets "NBIAS within 2 %" from t = 0.
      - serious
@@ -37,10 +41,10 @@ another command is named. Where a test is not built yet, the item stands in
        1.18 to 1.21 times). The current is read through a 0 V source in a
        unit mirror of NBIAS, twice the core branch, because the cell has no
        0 V source of its own.
-     - Row ``startup`` (worst 104 us, ss_cold). A supply ramp starts even a
+     - Row ``startup`` (worst 103.5 us, ss_cold). A supply ramp starts even a
        bias with a dead start-up, so row ``dead_start`` releases a second
-       bias from zero current (worst 3.6 us). Fault ``startup_dead`` is not
-       built, and a trial of it escapes both rows at ff_hot. Pending.
+       bias from zero current (worst 3.5 us). Fault ``startup_dead`` fails it
+       at tt and ss_cold (see R16).
    * - R3
      - One 2 um drain finger leaks 0.67 pA at 10 mV against a 0.3 pA line,
        and ff_hot's MIM is 8.8 pF.
@@ -67,14 +71,14 @@ another command is named. Where a test is not built yet, the item stands in
        1e-17.
      - tests/test_droop_tolerance.py reruns droop at ff, 1.62 V, 125 C with
        reltol and abstol ten times tighter and asks for 10 uV (they agree
-       within 6 nV). The model deck is pending.
+       within 2 nV on the extracted core). The model deck is pending.
    * - R6
      - Reset leaves OUT near 0 V, and the first sample forward-biases Mp's
        drain into a well near 0 V.
      - moderate
      - Mp's well on MID. Benches start with .ic on HOLD.
-     - Row ``function`` from a supply ramp with HOLD at 0 V (worst 1.14 mV,
-       ff_hot). Met.
+     - Row ``function`` from a supply ramp with HOLD at 0 V (worst 0.94 mV,
+       fs_hot). Met.
    * - R7
      - wake falling with smp lets a sleeping reference pull HOLD by about
        20 mV.
@@ -101,32 +105,34 @@ another command is named. Where a test is not built yet, the item stands in
      - serious
      - Systematic offset held near 1 mV, pair and load areas for a sigma
        near 1 mV.
-     - hold_error prints offset_mv: 0.39 mV at tt and 0.76 mV at ff_hot,
-       3.4 mV at the worst of 10 samples, against a worst-sample bound of
-       17.5 mV. Row ``droop`` worst 0.29 mV. Met.
+     - hold_error prints offset_mv. The buffer's own row in
+       signoff/olosh_buffer.toml gives 0.06 to 0.32 mV nominal and -1.62 to
+       +1.41 mV over 10 samples, extracted. Row ``droop`` worst 0.231 mV
+       (fs_hot). Met.
    * - R11
      - .tran 0.1u 10.2m takes at least 102,000 points, about 200 s a run.
      - moderate
      - tstep 20 us, with the hold edges placed by the sources' breakpoints.
      - One run, ``signoff sim signoff/olosh.toml droop --corner ff_hot --at
        vdd=1.62 --samples 0`` (125 C), took 1.5 s of wall time for 1,214
-       points. The whole ``signoff run`` took 29 s on 8 cores.
+       points. The whole ``signoff run`` with four corners, the extracted
+       cells and two planted faults took 212 s on 8 cores.
    * - R12
      - Mp at L 0.35 um conducts 6.32 nS at ff, 1.62 V, 125 C, and the droop
        row would need an offset under 0.28 mV.
      - serious
-     - Mp at L 1.0 um, two 0.42 um fingers. This departs from the
-       specification's text, not from any row.
+     - Mp at L 1.0 um, two 0.42 um fingers, later L 2.0 um (R15). This
+       departs from the specification's text, not from any row.
      - Row ``switch_leakage`` on the olosh_hold_switch cell, every corner at
-       125 C, 1.62 and 1.98 V: worst 0.438 pA at 5 mV (ff, 1.62 V) against
-       1.76 pA. Met.
+       125 C, 1.62 and 1.98 V: worst 0.632 pA at 5 mV (fs, 1.62 V) against
+       1.76 pA, extracted, here and in signoff/olosh_hold_switch.toml. Met.
    * - R13
      - Reset release with tie high forward-biases the input gate's PMOS into
        its well, about 3.5 uA for 30 us.
      - moderate
      - Reset holds smp, tie and wake low, so MID floats, and releases into a
        four-cycle lead with wake high, then the sample.
-     - Row ``lead_current`` from the system bench (worst 1.36 nA, ff_hot,
+     - Row ``lead_current`` from the system bench (worst 3.5 nA, ff_hot,
        against 100 nA). The sequencer bench is pending under
        ``logic_bench``.
    * - R14
@@ -136,16 +142,17 @@ another command is named. Where a test is not built yet, the item stands in
      - Mp's driver is fast, and the input gate's drive goes through two slow
        inverters, so Mp turns off first. The acquisition bench keeps smp
        high through both readings.
-     - Row ``mp_lead`` from gate_timing (worst 2.5 ns, ff_hot, at least
-       1 ns), which also prints pedestal_mv (0.23, 0.13 and 0.38 mV at tt,
-       ss_cold and ff_hot). Row ``hold_error`` carries the pedestal. Met.
+     - Row ``mp_lead`` from gate_timing (worst 2.64 ns, ff_hot, at least
+       1 ns), which also prints pedestal_mv (0.68 mV at ff_hot and 0.73 mV
+       at fs_hot with Mp at L 2.0 um, ``signoff sim`` of gate_timing). Row
+       ``hold_error`` carries the pedestal (worst 2.29 mV). Met.
    * - S1
      - The droop deck keeps 1.2 V on IN, so the input gate's leakage through
        the tie gate is never seen.
      - moderate
      - The droop deck takes its source to 0 V when tie rises and keeps it
        there for the 10 ms.
-     - Row ``droop`` (worst 0.29 mV, ff, 1.62 V, sample 8). The model deck
+     - Row ``droop`` (worst 0.231 mV, fs, 1.62 V, sample 2). The model deck
        is pending under ``model_droop``.
    * - S2
      - Pins read 15 at the start of a hold and set to 6 later delay the next
@@ -158,3 +165,64 @@ another command is named. Where a test is not built yet, the item stands in
      - Built in rtl/olosh_sequencer.sv. It has run only in the system bench,
        at interval 0, and in one Icarus run that was not kept. Row
        ``logic_bench`` is pending.
+   * - R15
+     - The kit's fs models give Mp nearly four times ff's off current, and
+       the locked corners had no fs. Droop's worst of 10 samples at fs,
+       125 C, 1.62 V was 0.95 mV with Mp at L 1.0 um, and the stretch row
+       missed.
+     - serious
+     - A fourth locked corner fs_hot on every row. Mp at L 2.0 um, and the
+       buffer's second stage at the load's current density so that its
+       systematic offset nulls (design notes, Droop margin at the fs corner,
+       three recorded attempts).
+     - Every locked row at fs_hot. Row ``droop`` worst 0.231 mV at fs_hot,
+       extracted, and the stretch row met at every corner.
+   * - R16
+     - A 100 us ramp starts even a bias whose start-up injector has its gate
+       on VSS, so the locked startup row can't see a dead start-up.
+     - moderate
+     - Row ``dead_start`` releases a second bias from zero current on a
+       steady supply.
+     - Fault ``startup_dead``: the dead bias never settles at tt and
+       ss_cold, so ``dead_start`` fails. At ff_hot and fs_hot leakage
+       starts it in 35.9 and 30.5 us.
+   * - R17
+     - The schematics carried junction areas but no wiring capacitance.
+     - moderate
+     - Estimated loads at 0.085 fF/um of route on every net of the input
+       gate and the bias and on the nets between cells. The drawn cells use
+       their extraction.
+     - Every row, rerun with the loads (README, both columns).
+   * - R18
+     - At fs the droop row, not the held-error table, bounds the buffer's
+       offset, near 4.2 mV at Mp's worst sample with L 1.0 um.
+     - serious
+     - Mp at L 2.0 um (122.5 pS at fs, 125 C, 1.62 V) and a buffer whose
+       nominal offset is within 0.32 mV at every corner.
+     - The buffer's row in signoff/olosh_buffer.toml, within ±4 mV over 10
+       samples (worst -1.62 mV, extracted), and droop at fs_hot.
+   * - R19
+     - Cc as one 42 um MIM: the generator draws no side over 30 um, so the
+       buffer would fail LVS.
+     - serious
+     - Cc as four 21 um units in the schematic and the layout, the loop
+       bench rerun.
+     - lvs in signoff/olosh_buffer.toml (30 devices and 6 ports match) and
+       row ``phase_margin`` (worst 64.5 degrees, fs_hot, extracted).
+   * - R20
+     - A pair device at a tenth of its width can't be drawn, so the fault
+       would end in a crash.
+     - serious
+     - Fault ``pair_width`` draws one side's four units at W 0.42 um in the
+       schematic and the layout script alike.
+     - Fault ``pair_width`` fails row ``hold_error`` (about -90 mV at tt).
+       Its second entry on the model's held-error row is pending with the
+       model.
+   * - R21
+     - A bench that only forbids smp and tie high together passes a
+       sequencer with no gap between them.
+     - moderate
+     - The sequencer's bench checks that tie rises exactly one cycle after
+       smp falls and smp rises exactly one cycle after tie falls.
+     - Row ``logic_bench`` and fault ``no_gap``, pending with the
+       sequencer's bench.
