@@ -17,8 +17,10 @@ configuration and holds each bench's figure to the specification's limit at
 the crossing's own supply and temperature. ``make crossings`` runs it and
 types out the table below from the run's values.
 
-The table is from a run on the schematic with wire loads, before the drawn
-cells had their layout keys. It took 382 s on 2 to 8 cores.
+The table is from a run on the extracted core, as the whole-circuit rows
+see it: the hold switch, hold capacitor and buffer from their layouts, the
+input gate and bias from their schematics with wire loads. It took 188 s on
+8 cores. An earlier run on the schematics alone also met every row.
 
 Every row was met at every crossing. The supply current row is printed only,
 because the specification gives supply current at the typical corner alone.
@@ -28,4 +30,4 @@ PTAT and set by res_high_po, so it is highest hot with low resistance.
 
 .. include:: crossings_table.rst
 
-Not run here: mismatch samples at the crossings, and the extracted layouts.
+Not run here: mismatch samples at the crossings.

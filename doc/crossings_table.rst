@@ -16,49 +16,49 @@
      - ff_high_cold
      - ff_high_cold_far
    * - droop (at most 2.0 mV)
-     - 7.123e-05
-     - 0.0001084
-     - 1.337e-05
-     - 4.054e-05
-     - 0.001043
-     - 0.001713
-     - 0.007434
-     - 0.005094
-     - 9.479e-05
-     - 5.472e-05
+     - 0.0001608
+     - 0.0001849
+     - 0.000124
+     - 0.000154
+     - 0.001681
+     - 0.00206
+     - 0.009053
+     - 0.007879
+     - 0.0001905
+     - 0.0001546
    * - hold_error (from -12 to 12 mV)
-     - 0.441
-     - 0.461
-     - 0.234
-     - 0.306
-     - 0.449
-     - 0.574
-     - 0.83
-     - 0.665
-     - 0.504
-     - 0.394
+     - 0.485
+     - 0.502
+     - 0.305
+     - 0.363
+     - 0.487
+     - 0.584
+     - 0.841
+     - 0.718
+     - 0.545
+     - 0.453
    * - acquisition (at most 0.5 mV)
-     - 4.93e-07
-     - 6.77e-07
-     - 2.516e-06
-     - 2.506e-06
      - 1e-07
+     - 7.06e-07
+     - 2.288e-06
+     - 2.298e-06
+     - 1.3e-07
      - 1e-07
-     - 1.2e-06
-     - 1.17e-06
-     - 3.829e-06
-     - 3.979e-06
+     - 6.89e-07
+     - 7.09e-07
+     - 4.416e-06
+     - 4.62e-06
    * - phase_margin (at least 50 deg)
-     - 75.2
-     - 75.72
-     - 84.63
-     - 71.87
-     - 82.67
-     - 69.63
-     - 68.14
-     - 81.14
-     - 68.86
-     - 81.77
+     - 73.31
+     - 73.84
+     - 82.63
+     - 70.04
+     - 80.71
+     - 67.93
+     - 66.53
+     - 79.24
+     - 67.01
+     - 79.7
    * - startup (at most 200 us)
      - 87.12
      - 86.78
@@ -82,16 +82,16 @@
      - 2.146
      - 2.346
    * - function (from -12 to 12 mV)
-     - 0.4458
-     - 0.471
-     - 0.2293
-     - 0.3033
-     - 0.4592
-     - 0.588
-     - 0.8529
-     - 0.6855
-     - 0.5088
-     - 0.3972
+     - 0.4818
+     - 0.5064
+     - 0.2928
+     - 0.3525
+     - 0.4828
+     - 0.5833
+     - 0.8571
+     - 0.7312
+     - 0.5466
+     - 0.4534
    * - switch_leakage (at most 1.76 pA)
      - 2.255e-05
      - 1.995e-05
@@ -107,35 +107,35 @@
      - 0.4063
      - 0.762
      - 0.666
-     - 0.6481
+     - 0.648
      - 0.4168
      - 0.3871
      - 0.5098
      - 0.5417
-     - 0.7748
+     - 0.7747
      - 0.7948
    * - mp_lead (at least 1 ns)
-     - 4.488
-     - 2.64
-     - 2.501
-     - 2.501
-     - 5.582
-     - 5.582
-     - 3.936
-     - 3.936
-     - 2.045
-     - 2.045
+     - 4.457
+     - 2.613
+     - 2.472
+     - 2.472
+     - 5.548
+     - 5.548
+     - 3.909
+     - 3.909
+     - 2.021
+     - 2.021
    * - lead_current (at most 100 nA)
+     - 0.7996
+     - 0.7942
      - 0.7985
-     - 0.7931
-     - 0.7973
-     - 0.7973
-     - 1.167
-     - 1.175
-     - 2.71
-     - 2.696
-     - 0.7788
-     - 0.7788
+     - 0.7985
+     - 1.408
+     - 1.421
+     - 3.255
+     - 3.238
+     - 0.7798
+     - 0.7798
    * - supply_current (at most 10 uA)
      - 7.021
      - 7.302

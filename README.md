@@ -79,7 +79,7 @@ VDD in the layout, caught by lvs).
 
 `make crossings` runs every bench once more at the points of the
 specification's ranges that the locked corners leave out (doc/crossings.rst).
-Every row was met there on the schematic.
+Every row was met there, on the extracted core and on the schematic.
 
 The model, the sequencer's own bench, reset test and flow, fault no_gap and
 the datasheet are not built yet. Each stands in `signoff/pending` with its
