@@ -360,5 +360,5 @@ Open points
   dead_start at tt and ss_cold, where the dead bias never starts. At ff_hot
   and fs_hot leakage starts it within the row's 200 us, so a start-up that
   fails only hot would pass.
-- The supply current is above 10 uA at two of the crossings (doc/crossings),
+- The supply current is above 10 uA at two of the crossings (notes, Crossings),
   which the specification's typical-only row does not judge.

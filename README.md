@@ -78,7 +78,7 @@ unit, caught by row hold_error at about -90 mV) and well_strap (Mp's n-tap on
 VDD in the layout, caught by lvs).
 
 `make crossings` runs every bench once more at the points of the
-specification's ranges that the locked corners leave out (doc/crossings.rst).
+specification's ranges that the locked corners leave out (notes, Crossings).
 Every row was met there, on the extracted core and on the schematic.
 
 The model, the sequencer's own bench, reset test and flow, fault no_gap and
