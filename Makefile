@@ -54,7 +54,7 @@ clean:
 	rm -rf build spec .pytest_cache
 
 # corners' crossings of the specification's ranges, outside CI; a miss is recorded too
-crossings: rtl
+crossings: rtl layout
 	-signoff run signoff/crossings/olosh_crossings.toml
 	$(PYTHON) doc/crossings_table.py build/signoff/olosh_crossings/spec/values.csv > doc/crossings_table.rst
 
