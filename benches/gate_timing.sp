@@ -45,7 +45,8 @@ let t_before = t_smp - 10n
 let t_after = t_smp + 5u
 meas tran hold_before find v(xcore.hold) at=$&t_before
 meas tran hold_after find v(xcore.hold) at=$&t_after
-let pedestal_mv = abs(hold_after - hold_before) * 1e3
+* signed, HOLD's step when Mp turns off
+let pedestal_mv = (hold_after - hold_before) * 1e3
 echo "mp_lead_ns = $&mp_lead_ns"
 echo "pedestal_mv = $&pedestal_mv"
 .endc

@@ -350,6 +350,30 @@ silicon would. At cap low the true value is near 8.85 pF, 0.6 % above the
 rows read about 5 % low. We have not mended the extraction rules, and the
 droop figures in the README are given as extracted.
 
+Channel model and the tie gate's drop
+-------------------------------------
+
+The first channel model integrated G times the buffer's offset (OUT minus
+HOLD, from hold_error) on C_HOLD. At fs_hot, 125 C, 1.62 V it gave 0.0290 mV
+of droop over 10 ms against 0.0187 mV from the transistor droop deck, 55 %
+high (``signoff sim signoff/olosh.toml model --corner fs_hot --at
+vdd=1.62``). Only the 50 uV floor of the model row let it pass.
+
+Cause: in use the source collapses to 0 V in hold, and the input gate leaks
+from MID into it. That current flows from OUT through the tie gate, so MID
+sits below OUT and Mp sees less than the buffer's offset. The plan estimated
+the drop at 20 uV. At fs_hot, 1.62 V it is 77 uV, a third of the nominal
+offset of 0.219 mV.
+
+Fix: a block deck, benches/tie_drop.sp, holds OUT and HOLD at 1.2 V with the
+source at 0 V through 20 kOhm and prints OUT minus MID. The model takes it as
+V_TIE_DROP and integrates G times the offset less the drop. The same run then
+gives 0.01878 against 0.01867 mV. With the two first mismatch samples
+(``--samples 2``, offsets of -0.93 and 1.58 mV) the droops are -0.135 and
+0.215 mV from the model against -0.150 and 0.231 mV from the transistors, an
+agreement figure of 0.30 and 0.27 against the row's 1. Note that the drop lowers the droop when the offset is
+positive and adds to it when the offset is negative.
+
 Open points
 -----------
 

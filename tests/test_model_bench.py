@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import pytest
+
+from olosh import model_bench
+from olosh.wrdata import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# DECKS
+def test_kit_subcircuit_takes_one_cell():
+    text = model_bench.kit_subcircuit(CASES / "kit_cells_small.spice", "sky130_fd_sc_hd__inv_1")
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_1 ")
+    assert text.rstrip().endswith(".ends")
+    assert "buf_1" not in text and text.count("X") == 2
+
+
+def test_kit_subcircuit_missing_cell_fails():
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        model_bench.kit_subcircuit(CASES / "kit_cells_small.spice", "sky130_fd_sc_hd__inv_4")
+
+
+def test_deck_keeps_title_and_takes_the_core_by_full_path(tmp_path):
+    text = model_bench.deck(model_bench.ROOT / "benches" / "droop.sp", "h.spice", "n.spice", "d.spice", root=tmp_path)
+    lines = text.splitlines()
+    assert lines[0].startswith("* OLOSH droop")
+    assert lines[1:4] == [".include h.spice", ".include n.spice", ".include d.spice"]
+    assert f".include {tmp_path}/circuit/olosh_core.spice" in lines
+    assert "../circuit" not in text
+
+
+def test_deck_with_two_cores_fails():
+    with pytest.raises(MeasurementError, match="2 includes"):
+        model_bench.deck(CASES / "deck_two_cores.sp", "h", "n", "d")
+
+
+# MODEL
+NOMINAL = {"C_HOLD": 9.3e-12, "G_LEAK": 100e-12, "G_CUBIC": 0.0, "V_OFFSET": 2e-3,
+           "V_PEDESTAL": 0.7e-3, "V_TIE_DROP": 0.5e-3, "TAU_SAMPLE": 1.4e-6}
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_model_droop_and_held_error_known_answer(tmp_path, offset):
+    values = dict(NOMINAL, V_OFFSET=offset)
+    droop_mv, held_error_mv = model_bench.model_figures(values, tmp_path)
+    expected_droop = 100e-12 * (offset - 0.5e-3) * 10e-3 / 9.3e-12 * 1e3
+    assert droop_mv == pytest.approx(expected_droop, rel=0.005)
+    # offset and pedestal, with 90 us of droop
+    expected_error = (offset + 0.7e-3) * 1e3 + expected_droop * 90e-6 / 10e-3
+    assert held_error_mv == pytest.approx(expected_error, abs=2e-4)
+
+
+def test_model_missing_source_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="iverilog failed"):
+        model_bench.model_figures(NOMINAL, tmp_path, sources=["model/nowhere.sv"])
