@@ -5,7 +5,7 @@ LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth layout crossings pictures setup test pytest signoff clean
+.PHONY: sim rtl synth tb layout crossings records plots pictures setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -22,6 +22,11 @@ synth: build/rtl/olosh_sequencer.synth.v
 build/rtl/olosh_sequencer.synth.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/rtl/synth.log -p "read_verilog -sv $(RTL); synth -top olosh_sequencer; check -assert; stat; write_verilog -noattr $@"
+
+# sequencer's own bench and reset test in Icarus
+tb:
+	bash tb/run.sh sequencer_bench
+	bash tb/run.sh reset_test
 
 # drawn cells, one Magic script each
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -56,10 +61,55 @@ clean:
 # corners' crossings of the specification's ranges, outside CI; a miss is recorded too
 crossings: rtl layout
 	-signoff run signoff/crossings/olosh_crossings.toml
-	$(PYTHON) doc/crossings_table.py build/signoff/olosh_crossings/spec/values.csv > doc/crossings_table.rst
+	$(PYTHON) doc/values_table.py signoff/crossings/olosh_crossings.toml build/signoff/olosh_crossings/spec/values.csv \
+		'signoff run signoff/crossings/olosh_crossings.toml (make crossings)' > doc/crossings_table.rst
+
+# refresh records with the channel model, outside CI; a miss is recorded too
+# Nominal devices at every corner, and the ten mismatch samples at fs_hot,
+# 1.62 V, where the droop row is worst.
+RECORD_CORNERS := tt ss_cold ff_hot fs_hot
+RECORD_SUPPLIES := 1.62 1.98
+RECORD_SAMPLES := 1 2 3 4 5 6 7 8 9 10
+JOBS ?= 3
+
+records: layout
+	rm -rf build/records && mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do for vdd in $(RECORD_SUPPLIES); do echo $$corner $$vdd; done; done \
+		| xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/olosh.toml model -j 1 --corner $$0 --at vdd=$$1 \
+			--out build/records/$$0_$$1 > build/records/$$0_$$1.log 2>&1 || echo "model bench failed at $$0 $$1"'
+	signoff sim signoff/olosh.toml model -j $(JOBS) --corner fs_hot --at vdd=1.62 --samples 10 \
+		--out build/records/samples > build/records/samples.log 2>&1 || echo "model bench failed on the samples"
+	$(PYTHON) -m olosh.records doc/records.rst \
+		$(foreach corner,$(RECORD_CORNERS),$(foreach vdd,$(RECORD_SUPPLIES),\
+			build/records/$(corner)_$(vdd)/spec/model/$(corner)_temp_125_vdd_$(vdd)/model_parameters.json)) \
+		$(RECORD_SAMPLES:%=build/records/samples/spec/model/fs_hot_vdd_1.62_sample_%/model_parameters.json)
 
 # layout pictures for the docs, from the built GDS
 pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+
+# datasheet plots, outside CI; two runs at a time, one core each
+PLOT_CORNERS := tt ss_cold ff_hot fs_hot
+PLOT_RUNS := $(foreach bench,droop plain_gate switch_leakage acquisition loop startup,$(PLOT_CORNERS:%=$(bench)_%)) system_tt
+
+plots: rtl layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib \
+		|| $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages matplotlib
+	rm -rf build/plots
+	$(MAKE) -j2 -Otarget --no-print-directory $(PLOT_RUNS:%=build/plots/%.log)
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/plots doc
+
+# one bench at one corner, its log beside the run's folder
+define plot_run
+build/plots/$(1)_%.log:
+	@mkdir -p $$(@D)
+	signoff sim signoff/olosh.toml $(1) -j 1 --corner $$* $(2) --samples 0 --out build/plots/$(1)_$$* > $$@.part 2>&1 \
+		|| { cat $$@.part; exit 1; }
+	@mv $$@.part $$@
+	@sed '/^Not a sign-off/d' $$@
+endef
+$(foreach bench,droop plain_gate switch_leakage,$(eval $(call plot_run,$(bench),--at temp=125 --at vdd=1.62)))
+$(foreach bench,acquisition startup system,$(eval $(call plot_run,$(bench),)))
+$(eval $(call plot_run,loop,--at vin=1.05))

@@ -47,6 +47,7 @@ let loop_i = -i(vforward)/i(vreturn)
 let loop = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop.txt loop_db loop_deg
 
 let dc_gain_db = loop_db[0]
 echo "dc_gain_db = $&dc_gain_db"

@@ -1,10 +1,10 @@
-.. Typed out by doc/crossings_table.py from the values.csv of
-   signoff run signoff/crossings/olosh_crossings.toml (make crossings).
+.. Typed out by doc/values_table.py from the values.csv of signoff run signoff/crossings/olosh_crossings.toml (make crossings).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (limit)
+   * - Row
+     - Limit
      - tt_low
      - tt_high
      - ss_high_cold
@@ -15,7 +15,8 @@
      - ff_low_hot_far
      - ff_high_cold
      - ff_high_cold_far
-   * - droop (at most 2.0 mV)
+   * - droop
+     - at most 2.0 mV
      - 0.0001608
      - 0.0001849
      - 0.000124
@@ -26,7 +27,8 @@
      - 0.007879
      - 0.0001905
      - 0.0001546
-   * - hold_error (from -12 to 12 mV)
+   * - hold_error
+     - within ±12 mV
      - 0.485
      - 0.502
      - 0.305
@@ -37,7 +39,8 @@
      - 0.718
      - 0.545
      - 0.453
-   * - acquisition (at most 0.5 mV)
+   * - acquisition
+     - at most 0.5 mV
      - 1e-07
      - 7.06e-07
      - 2.288e-06
@@ -48,7 +51,8 @@
      - 7.09e-07
      - 4.416e-06
      - 4.62e-06
-   * - phase_margin (at least 50 deg)
+   * - phase_margin
+     - at least 50 deg
      - 73.31
      - 73.84
      - 82.63
@@ -59,7 +63,8 @@
      - 79.24
      - 67.01
      - 79.7
-   * - startup (at most 200 us)
+   * - startup
+     - at most 200 us
      - 87.12
      - 86.78
      - 100.1
@@ -70,7 +75,8 @@
      - 81.7
      - 88.63
      - 100
-   * - dead_start (at most 200 us)
+   * - dead_start
+     - at most 200 us
      - 2.974
      - 2.344
      - 2.659
@@ -81,7 +87,8 @@
      - 2.685
      - 2.146
      - 2.346
-   * - function (from -12 to 12 mV)
+   * - function
+     - within ±12 mV
      - 0.4818
      - 0.5064
      - 0.2928
@@ -92,7 +99,8 @@
      - 0.7312
      - 0.5466
      - 0.4534
-   * - switch_leakage (at most 1.76 pA)
+   * - switch_leakage
+     - at most 1.76 pA
      - 2.255e-05
      - 1.995e-05
      - 9.758e-06
@@ -103,7 +111,8 @@
      - 0.2677
      - 9.758e-06
      - 9.758e-06
-   * - pair_vds (at least 0.1 V)
+   * - pair_vds
+     - at least 0.1 V
      - 0.4063
      - 0.762
      - 0.666
@@ -114,7 +123,8 @@
      - 0.5417
      - 0.7747
      - 0.7948
-   * - mp_lead (at least 1 ns)
+   * - mp_lead
+     - at least 1 ns
      - 4.457
      - 2.613
      - 2.472
@@ -125,7 +135,8 @@
      - 3.909
      - 2.021
      - 2.021
-   * - lead_current (at most 100 nA)
+   * - lead_current
+     - at most 100 nA
      - 0.7996
      - 0.7942
      - 0.7985
@@ -136,7 +147,8 @@
      - 3.238
      - 0.7798
      - 0.7798
-   * - supply_current (at most 10 uA)
+   * - supply_current
+     - at most 10 uA, stretch
      - 7.021
      - 7.302
      - 5.374

@@ -1,10 +1,22 @@
-"""Type out the crossings table of doc/crossings_table.rst from a signoff run's values.csv."""
+"""Type out an rst table of each row's worst value at each corner from a signoff run's values.csv."""
 import csv
 import sys
 import tomllib
 from collections import defaultdict
+from pathlib import Path
 
-CONFIG = "signoff/crossings/olosh_crossings.toml"
+
+def load(path):
+    """A configuration with its included files' corners and rows, in order."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.get("include", [])
+    corners, rows = [], []
+    for name in [included] if isinstance(included, str) else included:
+        part = load(name)
+        corners += part["corner"]
+        rows += part["spec"]
+    return {"corner": corners + config.get("corner", []), "spec": rows + config.get("spec", [])}
 
 
 def worst(values, low, high):
@@ -16,36 +28,47 @@ def worst(values, low, high):
     return max(values, key=lambda value: abs(value - middle))
 
 
-def main(path):
-    with open(CONFIG, "rb") as handle:
-        config = tomllib.load(handle)
-    corners = [corner["name"] for corner in config["corner"]]
-    rows = {row["name"]: row for row in config["spec"]}
-    values = defaultdict(list)
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] in rows:
-                corner = record["where"].split()[0]
-                values[record["row"], corner].append(float(record["value"]))
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = row.get("unit", "")
+    if low is None:
+        text = f"at most {high}"
+    elif high is None:
+        text = f"at least {low}"
+    elif low == -high:
+        text = f"within ±{high}"
+    else:
+        text = f"{low} to {high}"
+    return f"{text} {unit}".strip() + (", stretch" if row.get("stretch") else "")
 
-    print(".. Typed out by doc/crossings_table.py from the values.csv of")
-    print("   signoff run signoff/crossings/olosh_crossings.toml (make crossings).")
+
+def main(config_path, values_path, command):
+    config = load(config_path)
+    corners = [corner["name"] for corner in config["corner"]]
+    values = defaultdict(list)
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values[record["row"], corner].append(float(record["value"]))
+
+    print(f".. Typed out by doc/values_table.py from the values.csv of {command}.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    print("   * - Row (limit)")
+    print("   * - Row")
+    print("     - Limit")
     for corner in corners:
         print(f"     - {corner}")
-    for name, row in rows.items():
+    for row in config["spec"]:
         low, high = row.get("min"), row.get("max")
-        limit = " to ".join(str(bound) for bound in (low, high) if bound is not None)
-        kind = "at least" if high is None else "at most" if low is None else "from"
-        print(f"   * - {name} ({kind} {limit} {row.get('unit', '')})")
+        print(f"   * - {row['name']}")
+        print(f"     - {limit_text(row)}")
         for corner in corners:
-            found = values.get((name, corner))
+            found = values.get((row["name"], corner))
             if not found:
-                print("     - not measured")
+                run_here = corner in row.get("corners", corners)
+                print("     - not measured" if run_here else "     -")
                 continue
             value = worst(found, low, high)
             missed = (low is not None and value < low) or (high is not None and value > high)
@@ -54,4 +77,7 @@ def main(path):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) != 4:
+        print("usage: values_table.py CONFIG VALUES_CSV 'COMMAND THAT MADE IT'", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))
