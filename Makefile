@@ -5,7 +5,7 @@ LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth tb layout crossings records plots pictures setup test pytest signoff clean
+.PHONY: sim rtl synth tb flow layout crossings records plots pictures setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -27,6 +27,10 @@ build/rtl/olosh_sequencer.synth.v: $(RTL)
 tb:
 	bash tb/run.sh sequencer_bench
 	bash tb/run.sh reset_test
+
+# sequencer through the stock OpenROAD flow, sky130hd, into build/flow
+flow:
+	bash flow/run.sh
 
 # drawn cells, one Magic script each
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
