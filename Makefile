@@ -5,7 +5,7 @@ LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth tb flow layout crossings records plots pictures setup test pytest signoff clean
+.PHONY: sim rtl synth tb flow layout crossings records plots datasheet pictures setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -83,7 +83,7 @@ records: layout
 			--out build/records/$$0_$$1 > build/records/$$0_$$1.log 2>&1 || echo "model bench failed at $$0 $$1"'
 	signoff sim signoff/olosh.toml model -j $(JOBS) --corner fs_hot --at vdd=1.62 --samples 10 \
 		--out build/records/samples > build/records/samples.log 2>&1 || echo "model bench failed on the samples"
-	$(PYTHON) -m olosh.records doc/records.rst \
+	JOBS=$(JOBS) $(PYTHON) -m olosh.records doc/records.rst \
 		$(foreach corner,$(RECORD_CORNERS),$(foreach vdd,$(RECORD_SUPPLIES),\
 			build/records/$(corner)_$(vdd)/spec/model/$(corner)_temp_125_vdd_$(vdd)/model_parameters.json)) \
 		$(RECORD_SAMPLES:%=build/records/samples/spec/model/fs_hot_vdd_1.62_sample_%/model_parameters.json)
@@ -93,6 +93,12 @@ pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+
+# datasheet's table of every row at every corner, from the last whole run
+datasheet:
+	@test -f build/signoff/olosh/spec/values.csv || { echo "run signoff run signoff/olosh.toml first"; exit 1; }
+	$(PYTHON) doc/values_table.py signoff/olosh.toml build/signoff/olosh/spec/values.csv \
+		'signoff run signoff/olosh.toml' > doc/datasheet_table.rst
 
 # datasheet plots, outside CI; two runs at a time, one core each
 PLOT_CORNERS := tt ss_cold ff_hot fs_hot

@@ -371,8 +371,9 @@ V_TIE_DROP and integrates G times the offset less the drop. The same run then
 gives 0.01878 against 0.01867 mV. With the two first mismatch samples
 (``--samples 2``, offsets of -0.93 and 1.58 mV) the droops are -0.135 and
 0.215 mV from the model against -0.150 and 0.231 mV from the transistors, an
-agreement figure of 0.30 and 0.27 against the row's 1. Note that the drop lowers the droop when the offset is
-positive and adds to it when the offset is negative.
+agreement figure of 0.30 and 0.27 against the row's 1. Note that the drop
+lowers the droop when the offset is positive and adds to it when the offset
+is negative.
 
 Open points
 -----------
@@ -386,3 +387,12 @@ Open points
   fails only hot would pass.
 - The supply current is above 10 uA at two of the crossings (notes, Crossings),
   which the specification's typical-only row does not judge.
+- The refresh records (``make records``) with fs_hot's 125 C parameters and
+  the droop row's ten mismatch samples meet ±12 mV at interval 11 (worst
+  9.37 mV) and miss it at interval 12 (16.4 mV) and at 15 (115 mV). The
+  datasheet limits the hold to interval 11 at 125 C. The sequencer accepts
+  every value, and no row judges holds longer than 10 ms.
+- The model row is met easily at nominal devices, where every droop is a
+  few microvolts and under the row's 50 uV floor. Its relative error is
+  within 11 % at every corner, and within 10 % at the two mismatch samples
+  that were run, but the row itself does not show that.

@@ -53,8 +53,8 @@ another command is named. Where a test is not built yet, the item stands in
        budgeted against the measured 8.81 pF. The junction, 16.3 pS once pd
        counts the gate edge, is part of the measured conductance.
      - Bench ``switch_leakage`` prints g_total_ns and the leakage at 1, 5
-       and 10 mV. The model's fit of the same curve is pending under
-       ``model_droop``.
+       and 10 mV. The model bench fits the same curve at each corner (G of
+       17 to 123 pS at 125 C), row ``model_droop``.
    * - R4
      - ss_cold, 1.62 V, falling 1.2 to 0.9 V: the input and tie gates hardly
        conduct and HOLD settles in about 0.5 ms.
@@ -71,7 +71,8 @@ another command is named. Where a test is not built yet, the item stands in
        1e-17.
      - tests/test_droop_tolerance.py reruns droop at ff, 1.62 V, 125 C with
        reltol and abstol ten times tighter and asks for 10 uV (they agree
-       within 2 nV on the extracted core). The model deck is pending.
+       within 2 nV on the extracted core). The model bench runs the same
+       droop deck.
    * - R6
      - Reset leaves OUT near 0 V, and the first sample forward-biases Mp's
        drain into a well near 0 V.
@@ -85,14 +86,16 @@ another command is named. Where a test is not built yet, the item stands in
      - moderate
      - wake falls one cycle after smp.
      - The system bench's reference collapses through its 20 kOhm while wake
-       is low, judged by row ``function``. Row ``logic_bench`` is pending.
+       is low, judged by row ``function``. Row ``logic_bench`` checks wake's
+       tail in every refresh (0 failed of 67,883 checks).
    * - R8
      - Reset released into the sample, or interval dropped from 15 to 0 past
        count 16, breaks the phase order or runs the count to its wrap.
      - moderate
      - Superseded by R13 (release into a lead with smp and tie low) and S2
        (count ≥ accepted length).
-     - Row ``logic_bench``, pending.
+     - Row ``logic_bench``: reset in every phase at two points, and pin
+       changes in every phase. 0 failed.
    * - R9
      - Mp's off conductance at ff, 125 C, 1.62 V is uncertain between
        134 pS and 18 nS.
@@ -133,8 +136,8 @@ another command is named. Where a test is not built yet, the item stands in
      - Reset holds smp, tie and wake low, so MID floats, and releases into a
        four-cycle lead with wake high, then the sample.
      - Row ``lead_current`` from the system bench (worst 3.5 nA, ff_hot,
-       against 100 nA). The sequencer bench is pending under
-       ``logic_bench``.
+       against 100 nA). Row ``logic_bench`` checks the release into a
+       four-cycle lead with smp and tie low, after reset in every phase.
    * - R14
      - Mp's larger gate puts up to 0.78 mV of pedestal on HOLD, and an
        acquisition reading after the sample would count it.
@@ -152,8 +155,10 @@ another command is named. Where a test is not built yet, the item stands in
      - moderate
      - The droop deck takes its source to 0 V when tie rises and keeps it
        there for the 10 ms.
-     - Row ``droop`` (worst 0.231 mV, fs, 1.62 V, sample 2). The model deck
-       is pending under ``model_droop``.
+     - Row ``droop`` (worst 0.231 mV, fs, 1.62 V, sample 2). The drop is
+       77 uV at fs_hot, 1.62 V, four times the estimate, and the model takes
+       it from bench tie_drop (design notes, Channel model and the tie
+       gate's drop). Row ``model_droop``, worst 0.011.
    * - S2
      - Pins read 15 at the start of a hold and set to 6 later delay the next
        refresh by up to 5.2 s. A change from 7 to 8 at the latching edge can
@@ -162,9 +167,12 @@ another command is named. Where a test is not built yet, the item stands in
      - Two-flop synchroniser, acceptance after two equal samples, count ≥
        accepted length, and a shorter accepted value ends the hold after the
        full four-cycle lead.
-     - Built in rtl/olosh_sequencer.sv. It has run only in the system bench,
-       at interval 0, and in one Icarus run that was not kept. Row
-       ``logic_bench`` is pending.
+     - Row ``logic_bench``: 15 to 6 at hold counts 100, 1016, 1019, 1022
+       and 2000, each refreshed within 1,028 cycles, and 7 to 8 changes
+       skewed across the latching edge, which the first stage catches as 15
+       or 0 and the sequencer never takes. Hold lengths are exact for
+       intervals 0 to 9, and 10 to 15 are checked only to last beyond 2,048
+       cycles.
    * - R15
      - The kit's fs models give Mp nearly four times ff's off current, and
        the locked corners had no fs. Droop's worst of 10 samples at fs,
@@ -216,13 +224,14 @@ another command is named. Where a test is not built yet, the item stands in
      - Fault ``pair_width`` draws one side's four units at W 0.42 um in the
        schematic and the layout script alike.
      - Fault ``pair_width`` fails row ``hold_error`` (about -90 mV at tt).
-       Its second entry on the model's held-error row is pending with the
-       model.
+       Its second entry, ``pair_width_model``, fails the model's held-error
+       row (-131 to -102 mV).
    * - R21
      - A bench that only forbids smp and tie high together passes a
        sequencer with no gap between them.
      - moderate
      - The sequencer's bench checks that tie rises exactly one cycle after
        smp falls and smp rises exactly one cycle after tie falls.
-     - Row ``logic_bench`` and fault ``no_gap``, pending with the
-       sequencer's bench.
+     - Row ``logic_bench`` (0 failed) and fault ``no_gap`` (148 failed
+       checks). The bench's own check that smp and tie are never high
+       together passes the fault (0 failed of 66,508).

@@ -85,22 +85,29 @@ def parameters(directory, header, netlist, driver):
 
 
 # MODEL
-def model_figures(values, directory, top="olosh_channel_bench", sources=MODEL_SOURCES):
-    """Compile the model bench with the fitted parameters and run it in Icarus."""
-    folder = Path(directory).resolve() / "model"
+def icarus(top, sources, parameters, folder, name):
+    """Compile TOP with its parameters overridden, run it in FOLDER, and return what it printed."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-P{top}.{key}={values[key]:.9e}" for key in PARAMETERS]
-    image = folder / "channel.vvp"
+    overrides = [f"-P{top}.{key}={value:.9e}" if isinstance(value, float) else f"-P{top}.{key}={value}"
+                 for key, value in parameters.items()]
+    image = folder / f"{name}.vvp"
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-s", top, "-o", str(image), *overrides, *[str(ROOT / s) for s in sources]],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise MeasurementError(f"iverilog failed: {compile_run.stderr.strip()}")
-    model_run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(model_run.stdout + model_run.stderr)
-    if model_run.returncode != 0:
-        raise MeasurementError(f"vvp failed, see {folder / 'run.log'}")
-    return fits.printed(model_run.stdout, "model_droop_mv"), fits.printed(model_run.stdout, "model_held_error_mv")
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasurementError(f"vvp failed, see {folder / name}.log")
+    return run.stdout
+
+
+def model_figures(values, directory, top="olosh_channel_bench", sources=MODEL_SOURCES):
+    """The model bench's droop and held error with the fitted parameters."""
+    printed = icarus(top, sources, {key: float(values[key]) for key in PARAMETERS}, Path(directory) / "model", "channel")
+    return fits.printed(printed, "model_droop_mv"), fits.printed(printed, "model_held_error_mv")
 
 
 def main():

@@ -1,15 +1,16 @@
 import json
-import subprocess
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from olosh import fits
-from olosh.model_bench import PARAMETERS, ROOT
+from olosh.model_bench import PARAMETERS, icarus
 from olosh.wrdata import MeasurementError
 
 SOURCES = ["rtl/olosh_sequencer.sv", "model/olosh_channel.sv", "model/olosh_records.sv"]
 TOP = "olosh_records"
-INTERVALS = (6, 15)
+INTERVALS = (6, 11, 12, 15)  # 11 and 12 bracket the longest hold that meets the row hot
 DURATION_S = 12.0
 LIMIT_MV = 12.0  # the specification's held output minus input
 CLOCK_S = 10e-6
@@ -17,21 +18,10 @@ CLOCK_S = 10e-6
 
 def record(values, interval, folder, duration=DURATION_S):
     """Refreshes and worst held error (mV) of one record of the sequencer and the model."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-P{TOP}.{key}={values[key]:.9e}" for key in PARAMETERS]
-    overrides += [f"-P{TOP}.INTERVAL={interval}", f"-P{TOP}.DURATION={duration}"]
-    image = folder / f"records_{interval}.vvp"
-    compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", TOP, "-o", str(image), *overrides, *[str(ROOT / s) for s in SOURCES]],
-        capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise MeasurementError(f"iverilog failed: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    (folder / f"records_{interval}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasurementError(f"vvp failed in {folder}")
-    return int(fits.printed(run.stdout, "refreshes")), fits.printed(run.stdout, "worst_held_error_mv")
+    parameters = {key: float(values[key]) for key in PARAMETERS}
+    parameters.update(INTERVAL=int(interval), DURATION=float(duration))
+    printed = icarus(TOP, SOURCES, parameters, folder, f"records_{interval}")
+    return int(fits.printed(printed, "refreshes")), fits.printed(printed, "worst_held_error_mv")
 
 
 def parameters_in(path):
@@ -55,25 +45,26 @@ def table(rows):
     return "\n".join(lines + [rule])
 
 
+def row(path, interval):
+    """One line of the table; a record that can't run is written as such."""
+    hold_ms = 2 ** (interval + 4) * CLOCK_S * 1e3
+    line = [Path(path).parent.name, str(interval), f"{hold_ms:g}"]
+    try:
+        refreshes, worst = record(parameters_in(path), interval, Path(path).parent / "records")
+    except MeasurementError as error:
+        return line + ["", "", f"failed to run: {error}"], False
+    return line + [str(refreshes), f"{worst:+.3f}", "yes" if abs(worst) <= LIMIT_MV else "no, missed"], True
+
+
 def main(argv):
     if len(argv) < 3:
         print("usage: python3 -m olosh.records OUT.rst MODEL_PARAMETERS.json ...", file=sys.stderr)
         return 2
-    rows, failed = [], 0
-    for path in argv[2:]:
-        run = Path(path).parent.name
-        for interval in INTERVALS:
-            hold_ms = 2 ** (interval + 4) * CLOCK_S * 1e3
-            line = [run, str(interval), f"{hold_ms:g}"]
-            try:
-                refreshes, worst = record(parameters_in(path), interval, Path(path).parent / "records")
-                line += [str(refreshes), f"{worst:+.3f}", "yes" if abs(worst) <= LIMIT_MV else "no, missed"]
-            except MeasurementError as error:
-                failed += 1
-                line += ["", "", f"failed to run: {error}"]
-            rows.append(line)
-    Path(argv[1]).write_text(RECORDS_NOTE.format(duration=DURATION_S, table=table(rows)))
-    return 1 if failed else 0
+    cases = [(path, interval) for path in argv[2:] for interval in INTERVALS]
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "1"))) as pool:
+        results = list(pool.map(lambda case: row(*case), cases))
+    Path(argv[1]).write_text(RECORDS_NOTE.format(duration=DURATION_S, table=table([line for line, _ in results])))
+    return 0 if all(ran for _, ran in results) else 1
 
 
 RECORDS_NOTE = """\

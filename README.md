@@ -1,5 +1,25 @@
 # OLOSH
 
+| Parameter | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Droop over 10 ms of hold, 125 C, 1.2 V | at most 2 mV (stretch 0.5 mV) | 0.231 mV | fs_hot, 1.62 V, sample 2 | extracted |
+| Held output minus input, 0.9 and 1.2 V | within ±12 mV | 2.29 mV | ff_hot, 1.2 V, sample 2 | extracted |
+| Settling 50 us after a 0.3 V step, rising and falling | at most 0.5 mV | 2.7e-6 mV | tt | extracted |
+| Buffer phase margin, 10 pF load, 0.9 to 1.2 V | at least 50 deg | 64.5 deg | fs_hot, 0.9 V | extracted |
+| Bias start-up from a 100 us supply ramp | at most 200 us | 103.5 us | ss_cold | schematic (bias) |
+| Supply current over a refresh, 1.8 V, 27 C | at most 10 uA | 7.16 uA | tt | extracted |
+| Whole circuit with its sequencer, output minus input | within ±12 mV | 0.94 mV | fs_hot | extracted and RTL |
+| Model droop against transistors (error over max(25 %, 50 uV)) | at most 1 | 0.011 | fs_hot, 1.98 V | model and extracted |
+| Sequencer bench, failed checks | 0 | 0 of 67,883 | no corner | RTL and model |
+| Reset test, unknown output bits | 0 | 0 of 1,369 readings | no corner | RTL |
+| Sequencer routing violations | 0 | 0 | sky130hd | flow |
+| Sequencer slack, setup and hold, 5 % derate | at least 0 ns | 0.931 ns slow, 0.248 ns fast | hold, both corners | flow |
+
+The table is the summary of the datasheet (OLOSH sample-and-hold, in doc/), from `signoff
+run signoff/olosh.toml`, which ends in SIGNOFF PASS. *Extracted* means the
+hold switch, hold capacitor and buffer from their extracted layouts and the
+input gate and bias from their schematics with wire loads.
+
 OLOSH is a sample-and-hold IP for a SKY130 power-management chip. It keeps a
 reference voltage on a 10 pF MIM capacitor while the chip's bandgap sleeps,
 and refreshes it at an interval set by pins. The hold switch Mp is a
@@ -25,16 +45,13 @@ specification's text, not from any of its rows.
 
 ## Results
 
-Two whole runs of `signoff run signoff/olosh.toml`, at the locked corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C) and fs_hot
-(fs, 1.62 V, 125 C), with 10 mismatch samples where the row asks for them.
+Every row at every corner, the model's parameters, the comparison with a
+plain transmission gate, the curves and the layouts are in the datasheet.
+Two whole runs give the schematic and the extracted figures side by side.
 The schematic column is a run on a copy whose drawn cells had no layout key,
-so every cell was simulated from its schematic with wire loads. The
-extracted column is the project as it stands: olosh_hold_switch,
-olosh_hold_cap and olosh_buffer from their extracted layouts (capacitance
-only), olosh_input_gate and olosh_bias from their schematics with wire loads.
-Each run leaves its table in build/signoff/olosh/spec/table.md of the tree
-that it ran in.
+so every cell was simulated from its schematic with wire loads. Each run
+leaves its table in build/signoff/olosh/spec/table.md of the tree that it
+ran in.
 
 | Row | Limit | Schematic | Extracted | Worst corner (extracted) |
 |---|---|---|---|---|
@@ -54,12 +71,18 @@ that it ran in.
 | Bias released from zero current | at most 200 us | 3.5 us | 3.5 us | ss_cold |
 | Source current into IN in the lead after reset | at most 100 nA | 2.95 nA | 3.50 nA | ff_hot |
 
-The last six rows are the project's own. The extracted hold capacitor reads
-about 5 % high, because Magic's extraction rules count metal4 over metal3
-inside each MIM unit on top of the kit's MIM model, so the extracted droop
-reads about 5 % low (design notes, Extracted MIM capacitance reads high).
-The samples' draws differ between the two columns, because the extracted
-netlists number their devices differently.
+The last five rows, and the model's held error below, are the project's own.
+The schematic column predates the model, logic and flow rows. The extracted
+hold capacitor reads about 5 % high, because Magic's extraction rules count
+metal4 over metal3 inside each MIM unit on top of the kit's MIM model, so the
+extracted droop reads about 5 % low (design notes, Extracted MIM capacitance
+reads high). The samples' draws differ between the two columns, because the
+extracted netlists number their devices differently.
+
+The model's held error at vin 1.2 V is 0.50 to 1.01 mV against the project
+row's ±12 mV. A plain transmission gate of minimum lvt devices on the same
+capacitor (row plain_gate_droop, printed only) droops 15 to 289 mV over
+10 ms at 125 C.
 
 The drawn cells have configurations of their own, each of kind analog with
 drc (KLayout's deck and Magic's full rules), lvs and one row on the
@@ -72,32 +95,50 @@ extracted cell at the four corners:
 | signoff/olosh_buffer.toml | offset as a follower, 10 samples | within ±4 mV | -1.62 mV, ss_cold, vin 0.9 V |
 
 Planted faults, each a patch in tests/faults/ applied to a copy:
-startup_dead (the start-up injector's gate on VSS, caught by row dead_start
-at tt and ss_cold), pair_width (one side of the buffer's pair at W 0.42 um a
-unit, caught by row hold_error at about -90 mV) and well_strap (Mp's n-tap on
-VDD in the layout, caught by lvs).
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_dead | the start-up injector's gate on VSS | row dead_start, at tt and ss_cold |
+| pair_width | one pair device at W 0.42 um a unit, schematic and layout | row hold_error (-136 to -78 mV) |
+| pair_width_model | the same patch | the model's held-error row (-131 to -102 mV) |
+| no_gap | tie rises on the edge where smp falls | row logic_bench (148 failed checks) |
+| well_strap | Mp's n-tap on VDD in the layout | lvs in signoff/olosh_hold_switch.toml |
+
+The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd
+(`make flow`, about four minutes on two threads): 308 cells, 3,117 um² of
+cells on an 88.3 um square die, and 0.488 uW at tt_025C_1v80 from the flow's
+power report with every input toggling 0.1 times a cycle (an estimate, not
+a simulation). The flow's GDS was not checked by Magic or KLayout DRC.
 
 `make crossings` runs every bench once more at the points of the
 specification's ranges that the locked corners leave out (notes, Crossings).
-Every row was met there, on the extracted core and on the schematic.
+Every row was met there. `make records` runs the channel model for 12 s
+at intervals 6, 11, 12 and 15 with each corner's parameters at 125 C
+(Refresh records). With mismatch at fs_hot, intervals 12 and 15 miss
+±12 mV, so the datasheet limits the hold to interval 11 at 125 C.
 
-The model, the sequencer's own bench, reset test and flow, fault no_gap and
-the datasheet are not built yet. Each stands in `signoff/pending` with its
-reason, which `make test` prints.
+`signoff/pending` is empty: every row, cell and fault of the specification
+is built.
 
 ## Commands
 
 ```
 make sim        # whole circuit with its sequencer at tt
+make tb         # the sequencer's bench and reset test in Icarus
+make flow       # the sequencer through the stock OpenROAD flow, build/flow
 make layout     # the three drawn cells' GDS in build/layout
 make pictures   # doc/layout_*.png from the GDS
+make plots      # doc/plot_*.png from signoff sim runs, outside CI
+make datasheet  # doc/datasheet_table.rst from the last whole signoff run
+make records    # model refresh records into doc/records.rst, outside CI
 make crossings  # every bench at the crossings of the ranges, outside CI
 make test       # build, pytest, signoff run on every configuration, the pending list
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs ngspice 45 with d_cosim,
-Icarus Verilog, Yosys, Magic, Netgen, KLayout, the SKY130 kit under
-PDK_ROOT and `signoff`, the project's sign-off command, on PATH.
+Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts at FLOW_HOME, the SKY130 kit under PDK_ROOT and
+`signoff`, the project's sign-off command, on PATH.
 `signoff` is required. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
@@ -107,9 +148,12 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | circuit/ | one SPICE subcircuit per cell, and olosh_core wiring them |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number channel model and its Icarus benches |
+| tb/ | the sequencer's self-checking bench and reset test |
+| flow/ | the sequencer through the stock OpenROAD flow |
 | benches/ | ngspice decks, one per figure |
 | layout/ | one Magic script per drawn cell, and the PNG renderer |
 | olosh/ | Python measurements on what the decks write |
 | signoff/ | configurations, the locked limits, the pending list; crossings/ is outside CI |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design notes, design review, crossings, layout pictures |
+| doc/ | datasheet, design notes, design review, crossings, records, plots and layout pictures |
