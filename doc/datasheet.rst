@@ -28,7 +28,9 @@ Every figure below names the run that made it and its source:
   flow.
 
 Unless another command is named, a figure is from ``signoff run
-signoff/olosh.toml`` (SIGNOFF PASS, 740 s on 8 cores).
+signoff/olosh.toml``, which ends in SIGNOFF PASS. In CI (``.ci/run`` on a
+fresh clone, 8 cores) its rows took 390 s and its planted faults 212 s, and
+the whole of CI 657 s.
 
 Summary
 -------

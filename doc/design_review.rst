@@ -118,8 +118,10 @@ another command is named. Where a test is not built yet, the item stands in
      - tstep 20 us, with the hold edges placed by the sources' breakpoints.
      - One run, ``signoff sim signoff/olosh.toml droop --corner ff_hot --at
        vdd=1.62 --samples 0`` (125 C), took 1.5 s of wall time for 1,214
-       points. The whole ``signoff run`` with four corners, the extracted
-       cells and two planted faults took 212 s on 8 cores.
+       points. In CI the whole ``signoff run signoff/olosh.toml``, now with
+       the model, logic and flow benches and four planted faults, took
+       390 s for its rows and 212 s for its faults on 8 cores, and all of
+       CI 657 s.
    * - R12
      - Mp at L 0.35 um conducts 6.32 nS at ff, 1.62 V, 125 C, and the droop
        row would need an offset under 0.28 mV.
