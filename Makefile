@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/olosh_sequencer.sv
-LAYOUT_CELLS := olosh_hold_switch olosh_hold_cap olosh_buffer
+LEAF_CELLS := olosh_input_gate olosh_hold_switch olosh_hold_cap olosh_buffer olosh_bias
+LAYOUT_CELLS := $(LEAF_CELLS) olosh_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: sim rtl synth tb flow layout crossings records plots datasheet pictures setup test pytest signoff clean
+.PHONY: sim rtl synth tb flow layout lef crossings records plots datasheet pictures setup test pytest signoff clean
 
 # whole circuit at tt with its sequencer
 sim: rtl
@@ -41,18 +42,31 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$<: no GDS written, see build/layout/$*.log"; exit 1; }
 
+# the core places the leaf cells' own GDS
+build/layout/olosh_core.gds: $(LEAF_CELLS:%=build/layout/%.gds)
+
+# the core's abstract for a chip's top level, from its GDS
+lef: build/lef/olosh_core.lef
+
+build/lef/olosh_core.lef: build/layout/olosh_core.gds
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && printf '%s\n' 'gds read $(CURDIR)/$<' 'load olosh_core' 'lef write olosh_core -hide' 'quit -noprompt' \
+		| magic -dnull -noconsole -rcfile $(MAGICRC) > olosh_core.log 2>&1
+	@test -s $@ || { echo "no LEF written, see build/lef/olosh_core.log"; exit 1; }
+
 setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \
 		|| $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages pytest
 
-test: setup rtl synth layout pytest signoff
+test: setup rtl synth layout lef pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout lef
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

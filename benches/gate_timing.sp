@@ -26,16 +26,16 @@ xcore vdd 0 in out smp tie olosh_core
 cload out 0 10p
 .ic v(xcore.hold)={vin}
 
-.save v(vdd) v(smp) v(xcore.hold) v(xcore.xsw.gp) v(xcore.xin.gn) v(xcore.xin.gpb)
+.save v(vdd) v(smp) v(xcore.hold) v(xcore.xsw_gp) v(xcore.xin_gn) v(xcore.xin_gpb)
 .tran 0.1n 6.5u
 
 .control
 run
 let half = v(vdd)[0] / 2
 meas tran t_smp when v(smp)=$&half fall=1
-meas tran t_mp_off when v(xcore.xsw.gp)=$&half rise=1
-meas tran t_gn_off when v(xcore.xin.gn)=$&half fall=1
-meas tran t_gpb_off when v(xcore.xin.gpb)=$&half rise=1
+meas tran t_mp_off when v(xcore.xsw_gp)=$&half rise=1
+meas tran t_gn_off when v(xcore.xin_gn)=$&half fall=1
+meas tran t_gpb_off when v(xcore.xin_gpb)=$&half rise=1
 let t_open = t_gn_off
 if t_gpb_off > t_gn_off
   let t_open = t_gpb_off

@@ -27,14 +27,14 @@ cload out 0 10p
 .ic v(xcore.hold)={vin}
 
 .control
-save src out xcore.hold xcore.xbuf.tail xcore.xbuf.d1 xcore.xbuf.d2
+save src out xcore.hold xcore.xbuf_tail xcore.xbuf_d1 xcore.xbuf_d2
 tran 0.1u 200u
 meas tran v_src find v(src) at=180u
 meas tran v_out find v(out) at=180u
 meas tran v_hold find v(xcore.hold) at=180u
-meas tran v_tail find v(xcore.xbuf.tail) at=180u
-meas tran v_d1 find v(xcore.xbuf.d1) at=180u
-meas tran v_d2 find v(xcore.xbuf.d2) at=180u
+meas tran v_tail find v(xcore.xbuf_tail) at=180u
+meas tran v_d1 find v(xcore.xbuf_d1) at=180u
+meas tran v_d2 find v(xcore.xbuf_d2) at=180u
 let error_mv = (v_out - v_src) * 1000
 let offset_mv = (v_out - v_hold) * 1000
 let pair_vds_v = (v_d1 lt v_d2) * v_d1 + (v_d1 ge v_d2) * v_d2 - v_tail

@@ -46,23 +46,4 @@ xn4 st na VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 * injector, pulls pb low while st is high
 xn5 pb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* estimated route in um times 0.085 fF/um, as olosh_core gives the basis
-* na spans the K units, the sense and the start-up chain's gates (80 um)
-cw_na na VSS 6.8f
-cw_pb pb VSS 4.3f
-cw_rs rs VSS 3.4f
-cw_r1 r1 VSS 0.85f
-cw_r2 r2 VSS 0.85f
-cw_r3 r3 VSS 0.85f
-cw_s1 s1 VSS 0.26f
-cw_s2 s2 VSS 0.26f
-cw_s3 s3 VSS 0.26f
-cw_s4 s4 VSS 0.26f
-cw_s5 s5 VSS 0.26f
-cw_s6 s6 VSS 0.26f
-cw_s7 s7 VSS 0.26f
-cw_st st VSS 0.85f
-cw_nbias NBIAS VSS 1.7f
-
 .ends

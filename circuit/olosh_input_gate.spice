@@ -29,14 +29,4 @@ xpassn MID gn IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 xpassp MID gpb IN MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* estimated route in um times 0.085 fF/um, as olosh_core gives the basis
-cw_late_b late_b VSS 0.68f
-cw_late late VSS 0.68f
-cw_gpb gpb VSS 1.0f
-cw_gn gn VSS 1.0f
-cw_in IN VSS 0.43f
-cw_mid MID VSS 0.43f
-cw_smp SMP VSS 0.43f
-
 .ends olosh_input_gate

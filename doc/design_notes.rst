@@ -332,6 +332,38 @@ extracted):
   fails drc, where the narrow units share diffusion with wide ones, which
   does not matter to the row that catches it.
 
+Input gate, bias and core layout
+--------------------------------
+
+The input gate and the bias are drawn by their own scripts, and
+layout/olosh_core.tcl places the five cells' GDS as subcells and wires them
+with painted boxes. signoff/olosh_input_gate.toml, olosh_bias.toml and
+olosh_core.toml run drc, lvs and their rows on the extraction. Failures met
+on the way:
+
+- The bias array's left half was more than 15 um from any p-tap (LU.2): its
+  only taps were the VSS rail and a strap at the right. A strap now runs at
+  the array's left too, and a tap row over the top dummies; the array moved
+  0.6 um right to make room.
+- The right strap's tap stopped 0.1 um above the rail's tap (diff/tap.3). It
+  now runs into the rail's tap.
+- The new tap row sat 0.13 um from the top dummies' poly contacts
+  (licon.9 with psdm.5a). It moved up 0.3 um.
+- The core's first LEF had no pins. Its port labels were points, and a GDS
+  read keeps only labels with an area as ports. Each pin is now a box the
+  width of its strip, 0.4 um deep from the edge.
+- The coupling measurement found no net HOLD in the core's flat extraction,
+  which names nets as the schematic spells them (hold). It matches names
+  without case, as SPICE does.
+- With the whole core extracted, the droop_stretch row was still reported
+  "met on the schematic", because the benches' two kit inv_1 drivers had no
+  layout. They now get the kit's own drawn inv_1, extracted like the rest.
+
+The HOLD net's worst coupling is 0.0937 fF to gp, against 0.1 fF. Of that,
+about 0.089 fF is inside olosh_hold_switch, between Mp's drain contact and
+its own gate fingers; the core's wiring adds about 0.004 fF. It moves HOLD
+by about 0.1 fF times 1.8 V over 10 pF, 18 uV, on each edge of gp.
+
 Extracted MIM capacitance reads high
 ------------------------------------
 

@@ -10,11 +10,14 @@ R15 to R21, read the built circuit's netlists and waveforms, probed Mp with
 the kit's models and reread the revised plan.
 
 The last column names what the project runs for each finding. Figures are
-from the whole ``signoff run signoff/olosh.toml`` on the extracted core (hold
-switch, hold capacitor and buffer from their layouts, input gate and bias
-from their schematics with wire loads), at the four locked corners, unless
-another command is named. Where a test is not built yet, the item stands in
-``signoff/pending``.
+from the whole ``signoff run signoff/olosh.toml`` on the flat extraction of
+the drawn olosh_core (all five cells and the wiring between them, capacitance
+only), at the four locked corners, unless another command is named. Findings
+R1 to R21 were first answered on a core whose input gate and bias were
+schematics with estimated wire loads; their figures below are from the drawn
+core. A fourth round read the signed-off specification and found R22, and a
+reading of the plan's later steps found R23 to R26, which are not run yet.
+Where a test is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +203,10 @@ another command is named. Where a test is not built yet, the item stands in
      - The schematics carried junction areas but no wiring capacitance.
      - moderate
      - Estimated loads at 0.085 fF/um of route on every net of the input
-       gate and the bias and on the nets between cells. The drawn cells use
-       their extraction.
-     - Every row, rerun with the loads (README, both columns).
+       gate and the bias and on the nets between cells, until every cell and
+       the core were drawn. The loads are gone; the core's extraction
+       replaces them (R22).
+     - Every row on the extracted core (README, both columns).
    * - R18
      - At fs the droop row, not the held-error table, bounds the buffer's
        offset, near 4.2 mV at Mp's worst sample with L 1.0 um.
@@ -237,3 +241,46 @@ another command is named. Where a test is not built yet, the item stands in
      - Row ``logic_bench`` (0 failed) and fault ``no_gap`` (148 failed
        checks). The bench's own check that smp and tie are never high
        together passes the fault (0 failed of 66,508).
+   * - R22
+     - The stretch droop row was met only on the schematic, because the input
+       gate and the bias were schematics with wire loads, and no switching
+       net's coupling into HOLD had been seen.
+     - moderate
+     - The input gate and the bias are drawn, and olosh_core places the five
+       cells' layouts and wires them, HOLD on one met4 run over a met3 VSS
+       sheet with VSS met4 beside it. Every bench that instantiates the core
+       simulates its flat extraction.
+     - ``signoff run signoff/olosh_core.toml`` (drc, lvs, LEF, held error
+       within ±12 mV, coupling to HOLD worst 0.0937 fF from gp, against
+       0.1 fF), and every row of ``signoff run signoff/olosh.toml`` reported
+       as met, not met on the schematic.
+   * - R23
+     - A trim code found at 27 C over-corrects at 125 C, because a ratio trim
+       in a weak-inversion buffer steps by (dI/I) n phiT.
+     - serious
+     - The plan trims hot, at 125 C, with a step of 0.12 to 0.2 mV there, by
+       steering unit currents between d1 and d2.
+     - Not yet run: the plan's Step 6, trimmed mode (trim search bench,
+       trimmed droop and step rows at every corner).
+   * - R24
+     - A search that nulls OUT minus IN in hold cancels the pedestal too,
+       leaving Vm at minus the pedestal across Mp.
+     - moderate
+     - The plan's search reads OUT minus IN late in the sample phase, with
+       smp high.
+     - Not yet run: the plan's Step 6, trimmed mode (trim search bench).
+   * - R25
+     - At one fifth of the current the load nears weak inversion and the
+       buffer's offset sigma rises from about 0.67 to 0.80 mV.
+     - moderate
+     - The plan states the rise; the load may keep its inversion level with
+       a smaller W/L at the same area.
+     - Not yet run: the plan's Step 5, one fifth of the current (buffer
+       offset row and droop at fs_hot).
+   * - R26
+     - A 0.25 mV trim step can't hold interval 15 at 125 C.
+     - minor
+     - The plan promises interval 14 and makes 15 the stretch, with a step of
+       0.12 to 0.2 mV.
+     - Not yet run: the plan's Step 6, trimmed mode (``make records`` with
+       the trimmed model).

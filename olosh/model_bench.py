@@ -29,11 +29,13 @@ def kit_subcircuit(library, name):
     return match.group(0) + "\n"
 
 
-def deck(bench, header, netlist, driver, root=ROOT):
-    """A bench deck with signoff's corner header and netlist, and the core, if it uses it, by full path."""
+def deck(bench, header, netlist, driver):
+    """A bench deck with signoff's corner header and netlist. The netlist holds
+    olosh_core (its extraction, or its schematic with --schematic), so the
+    deck's own include of the core's schematic is dropped."""
     lines = Path(bench).read_text().splitlines(keepends=True)
     body = "".join(lines[1:])
-    body, count = CORE_INCLUDE.subn(f".include {root}/circuit/olosh_core.spice", body)
+    body, count = CORE_INCLUDE.subn("", body)
     if count > 1:
         raise MeasurementError(f"{bench}: {count} includes of the core")
     return lines[0] + f".include {header}\n.include {netlist}\n.include {driver}\n" + body

@@ -21,13 +21,13 @@ def test_kit_subcircuit_missing_cell_fails():
         model_bench.kit_subcircuit(CASES / "kit_cells_small.spice", "sky130_fd_sc_hd__inv_4")
 
 
-def test_deck_keeps_title_and_takes_the_core_by_full_path(tmp_path):
-    text = model_bench.deck(model_bench.ROOT / "benches" / "droop.sp", "h.spice", "n.spice", "d.spice", root=tmp_path)
+def test_deck_keeps_title_and_takes_the_core_from_the_netlist():
+    text = model_bench.deck(model_bench.ROOT / "benches" / "droop.sp", "h.spice", "n.spice", "d.spice")
     lines = text.splitlines()
     assert lines[0].startswith("* OLOSH droop")
     assert lines[1:4] == [".include h.spice", ".include n.spice", ".include d.spice"]
-    assert f".include {tmp_path}/circuit/olosh_core.spice" in lines
-    assert "../circuit" not in text
+    assert "olosh_core.spice" not in text
+    assert "xcore vdd 0 in out smp tie olosh_core" in lines
 
 
 def test_deck_with_two_cores_fails():
