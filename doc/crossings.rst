@@ -17,15 +17,15 @@ configuration and holds each bench's figure to the specification's limit at
 the crossing's own supply and temperature. ``make crossings`` runs it and
 types out the table below from the run's values.
 
-The table is from a run on the extracted core, as the whole-circuit rows
-see it: the hold switch, hold capacitor and buffer from their layouts, the
-input gate and bias from their schematics with wire loads. It took 188 s on
-8 cores. An earlier run on the schematics alone also met every row.
+The table is from a run on the flat extraction of the whole drawn core, as
+the whole-circuit rows see it. Its rows took 76 s on 8 cores. Earlier runs,
+on the core with the input gate and bias as schematics with wire loads and
+on the schematics alone, also met every row.
 
 Every row was met at every crossing. The supply current row is printed only,
 because the specification gives supply current at the typical corner alone.
-It rises above 10 uA at ss, 1.62 V, 125 C with res low (10.54 uA) and at ff,
-1.62 V, 125 C (10.19 uA), against 7.0 uA at tt, 1.62 V. The bias current is
+It rises above 10 uA at ss, 1.62 V, 125 C with res low (10.52 uA) and at ff,
+1.62 V, 125 C (10.17 uA), against 7.0 uA at tt, 1.62 V. The bias current is
 PTAT and set by res_high_po, so it is highest hot with low resistance.
 
 .. include:: crossings_table.rst

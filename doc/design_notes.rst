@@ -282,6 +282,10 @@ none of their own, because their extraction replaces them. The largest are
 6.8 fF on the bias's na and on OUT. Startup and dead start at tt moved by
 under 0.2 us (85.5 and 2.6 us).
 
+All of these loads went out of the schematics when the input gate, the bias
+and the core were drawn: every bench that held them now holds an extraction
+(Input gate, bias and core layout).
+
 Layout
 ------
 
@@ -362,7 +366,7 @@ on the way:
 The HOLD net's worst coupling is 0.0937 fF to gp, against 0.1 fF. Of that,
 about 0.089 fF is inside olosh_hold_switch, between Mp's drain contact and
 its own gate fingers; the core's wiring adds about 0.004 fF. It moves HOLD
-by about 0.1 fF times 1.8 V over 10 pF, 18 uV, on each edge of gp.
+by about 0.094 fF times 1.8 V over 10 pF, 17 uV, on each edge of gp.
 
 Extracted MIM capacitance reads high
 ------------------------------------
@@ -376,11 +380,14 @@ counts the plate, so this is counted twice. Our own joins add about 46 fF.
 Cause: Magic's extraction rules for the kit count metal4 to metal3 where the
 MIM lies between them.
 
-Effect: every extracted row sees about 5 % more hold capacitance than the
-silicon would. At cap low the true value is near 8.85 pF, 0.6 % above the
-8.8 pF of the capacitor's own row, while the row prints 9.31 pF. The droop
-rows read about 5 % low. We have not mended the extraction rules, and the
-droop figures in the README are given as extracted.
+Effect: every extracted row sees about 4 to 5 % more hold capacitance than
+the silicon would. From the units' area and the rule's coefficient, 16 ×
+17.53 × 17.53 um² × 84.03 aF/um², the area term alone is 0.413 pF, computed
+by hand. At cap low that leaves 8.90 pF, 1.1 % above the 8.8 pF of the
+capacitor's own row, while the row prints 9.31 pF. The droop rows read
+about 4 % low. We have not mended the extraction rules; the README and the
+datasheet give the droop and the hold capacitance both as extracted and
+with the 0.413 pF taken out.
 
 Channel model and the tie gate's drop
 -------------------------------------
@@ -421,10 +428,16 @@ Open points
   which the specification's typical-only row does not judge.
 - The refresh records (``make records``) with fs_hot's 125 C parameters and
   the droop row's ten mismatch samples meet ±12 mV at interval 11 (worst
-  9.37 mV) and miss it at interval 12 (16.4 mV) and at 15 (115 mV). The
-  datasheet limits the hold to interval 11 at 125 C. The sequencer accepts
+  10.15 mV) and miss it at interval 12 (17.9 mV) and at 15 (129.6 mV),
+  rerun on the extracted core. The datasheet limits the hold to interval 11
+  at 125 C. The sequencer accepts
   every value, and no row judges holds longer than 10 ms.
 - The model row is met easily at nominal devices, where every droop is a
   few microvolts and under the row's 50 uV floor. Its relative error is
-  within 11 % at every corner, and within 10 % at the two mismatch samples
-  that were run, but the row itself does not show that.
+  within 11 % at every corner. With mismatch it is not: on the extracted
+  core the model bench's ten samples at fs_hot, 1.62 V give agreements of
+  0.01 to 0.95, the model 24 % low on samples 5 and 7 and 11 % high on
+  sample 2. Those samples' tie drops (0.04 to 0.08 mV) and fitted G (121 to
+  133 pS) do not explain it; the cause is not found. The records rest on
+  the model, so interval 11's margin at 125 C is thinner than its 10.15 mV
+  suggests (datasheet, Refresh).

@@ -44,9 +44,9 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        1.18 to 1.21 times). The current is read through a 0 V source in a
        unit mirror of NBIAS, twice the core branch, because the cell has no
        0 V source of its own.
-     - Row ``startup`` (worst 103.5 us, ss_cold). A supply ramp starts even a
+     - Row ``startup`` (worst 100.2 us, ss_cold, extracted). A supply ramp starts even a
        bias with a dead start-up, so row ``dead_start`` releases a second
-       bias from zero current (worst 3.5 us). Fault ``startup_dead`` fails it
+       bias from zero current (worst 3.72 us, extracted). Fault ``startup_dead`` fails it
        at tt and ss_cold (see R16).
    * - R3
      - One 2 um drain finger leaks 0.67 pA at 10 mV against a 0.3 pA line,
@@ -64,7 +64,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - serious
      - lvt devices in both gates, each PMOS in a well on MID.
      - Row ``acquisition`` judges a rising and a falling step (worst
-       7.4e-7 mV, both settle in about 10 us). The system bench starts from
+       2.9e-6 mV, tt; both settle in about 10 us). The system bench starts from
        HOLD at 0 V. Met.
    * - R5
      - The default abstol of 1 pA is half the leakage budget. A linear deck
@@ -113,7 +113,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        near 1 mV.
      - hold_error prints offset_mv. The buffer's own row in
        signoff/olosh_buffer.toml gives 0.06 to 0.32 mV nominal and -1.62 to
-       +1.41 mV over 10 samples, extracted. Row ``droop`` worst 0.231 mV
+       +1.41 mV over 10 samples, extracted. Row ``droop`` worst 0.321 mV
        (fs_hot). Met.
    * - R11
      - .tran 0.1u 10.2m takes at least 102,000 points, about 200 s a run.
@@ -140,7 +140,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - moderate
      - Reset holds smp, tie and wake low, so MID floats, and releases into a
        four-cycle lead with wake high, then the sample.
-     - Row ``lead_current`` from the system bench (worst 3.5 nA, ff_hot,
+     - Row ``lead_current`` from the system bench (worst 3.93 nA, ff_hot,
        against 100 nA). Row ``logic_bench`` checks the release into a
        four-cycle lead with smp and tie low, after reset in every phase.
    * - R14
@@ -150,20 +150,20 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - Mp's driver is fast, and the input gate's drive goes through two slow
        inverters, so Mp turns off first. The acquisition bench keeps smp
        high through both readings.
-     - Row ``mp_lead`` from gate_timing (worst 2.64 ns, ff_hot, at least
+     - Row ``mp_lead`` from gate_timing (worst 2.98 ns, ff_hot, at least
        1 ns), which also prints pedestal_mv (0.68 mV at ff_hot and 0.73 mV
        at fs_hot with Mp at L 2.0 um, ``signoff sim`` of gate_timing). Row
-       ``hold_error`` carries the pedestal (worst 2.29 mV). Met.
+       ``hold_error`` carries the pedestal (worst 2.40 mV, fs_hot). Met.
    * - S1
      - The droop deck keeps 1.2 V on IN, so the input gate's leakage through
        the tie gate is never seen.
      - moderate
      - The droop deck takes its source to 0 V when tie rises and keeps it
        there for the 10 ms.
-     - Row ``droop`` (worst 0.231 mV, fs, 1.62 V, sample 2). The drop is
+     - Row ``droop`` (worst 0.321 mV, fs, 1.62 V, sample 5). The drop is
        77 uV at fs_hot, 1.62 V, four times the estimate, and the model takes
        it from bench tie_drop (design notes, Channel model and the tie
-       gate's drop). Row ``model_droop``, worst 0.011.
+       gate's drop). Row ``model_droop``, worst 0.012.
    * - S2
      - Pins read 15 at the start of a hold and set to 6 later delay the next
        refresh by up to 5.2 s. A change from 7 to 8 at the latching edge can
@@ -188,7 +188,7 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        buffer's second stage at the load's current density so that its
        systematic offset nulls (design notes, Droop margin at the fs corner,
        three recorded attempts).
-     - Every locked row at fs_hot. Row ``droop`` worst 0.231 mV at fs_hot,
+     - Every locked row at fs_hot. Row ``droop`` worst 0.321 mV at fs_hot,
        extracted, and the stretch row met at every corner.
    * - R16
      - A 100 us ramp starts even a bias whose start-up injector has its gate
@@ -198,7 +198,8 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        steady supply.
      - Fault ``startup_dead``: the dead bias never settles at tt and
        ss_cold, so ``dead_start`` fails. At ff_hot and fs_hot leakage
-       starts it in 35.9 and 30.5 us.
+       starts it in 41.6 and 34.0 us (extracted bias, ``signoff run
+       signoff/olosh.toml``).
    * - R17
      - The schematics carried junction areas but no wiring capacitance.
      - moderate

@@ -78,8 +78,8 @@ with the reference at 1.2 V while wake is high and collapsed to 0 V while it is 
 model's parameters are the ones that the model bench fitted at each corner, at 125 C and the
 supply given, by ``signoff sim signoff/olosh.toml model --corner CORNER --at vdd=VDD``,
 with nominal devices, and at fs_hot, 1.62 V, where the droop row is worst, for each of the
-row's ten mismatch samples (``--samples 10``). Those block runs simulate the extracted hold
-switch, hold capacitor and buffer, and the schematic input gate and bias. Each run is named
+row's ten mismatch samples (``--samples 10``). Those block runs simulate the flat
+extraction of the drawn core and its five cells, each extracted alone. Each run is named
 as signoff names its folder.
 
 The held error is OUT minus the input at the start and at the end of every hold. The table
