@@ -1,40 +1,7 @@
 drc off
 load olosh_buffer
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y hw hh} {
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
-proc via1 {x y} {
-    pad metal1 $x $y 0.16 0.16
-    pad metal2 $x $y 0.16 0.16
-    pad via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.19 0.19
-    pad metal3 $x $y 0.19 0.19
-    pad via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.25 0.25
-    pad metal4 $x $y 0.2 0.2
-    pad via3 $x $y 0.16 0.16
-}
-
-proc tap {diff cut x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect $cut [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # Devices are placed by the lower left corner of their bounding box. They are
 # made at the origin and then moved, because gencell puts a snake resistor or a

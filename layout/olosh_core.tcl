@@ -4,32 +4,7 @@ foreach cell {olosh_input_gate olosh_hold_switch olosh_hold_cap olosh_buffer olo
 }
 load olosh_core -force
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y hw hh} {
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
-proc via1 {x y} {
-    pad metal1 $x $y 0.16 0.16
-    pad metal2 $x $y 0.16 0.16
-    pad via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.19 0.19
-    pad metal3 $x $y 0.19 0.19
-    pad via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.25 0.25
-    pad metal4 $x $y 0.2 0.2
-    pad via3 $x $y 0.16 0.16
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # A cell is placed by the lower left corner of its bounding box.
 proc place {cell name x y {mirror 0}} {

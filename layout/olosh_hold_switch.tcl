@@ -2,20 +2,7 @@ load olosh_hold_switch
 units internal
 snap internal
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# The generator puts a device's lower-left corner at the box. Centre it on x.
-proc device {type name x bottom args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    select cell $name
-    set width [expr {[lindex [box values] 2] / 200.0}]
-    move to [expr {$x - $width / 2}]um ${bottom}um
-    select clear
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # COLUMNS AND ROWS
 set xa 1.0

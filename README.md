@@ -215,7 +215,7 @@ OPEN means that everything that failed is on the pending list.
 | tb/ | the sequencer's self-checking bench and reset test |
 | flow/ | the sequencer through the stock OpenROAD flow |
 | benches/ | ngspice decks, one per figure |
-| layout/ | one Magic script per drawn cell, and the PNG renderer |
+| layout/ | one Magic script per drawn cell, the painting helpers they share, and the PNG renderer |
 | olosh/ | Python measurements on what the decks write |
 | signoff/ | configurations, the locked limits, the pending list; crossings/ is outside CI |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
