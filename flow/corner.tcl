@@ -23,6 +23,15 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/
 # vectorless, 0.1 transitions a clock cycle on every data input
 set_power_activity -input -activity 0.1 -duty 0.5
 report_power -digits 4 > $reports/power.rpt
+
+# the routed netlist's own activity, where the corner is given one
+if {[info exists ::env(CORNER_VCD)]} {
+    read_vcd -scope $::env(CORNER_VCD_SCOPE) $::env(CORNER_VCD)
+    sta::redirect_file_begin $reports/activity.rpt
+    report_activity_annotation
+    sta::redirect_file_end
+    report_power -digits 4 > $reports/power_vcd.rpt
+}
 sta::redirect_file_begin $reports/cells.rpt
 report_cell_usage
 sta::redirect_file_end

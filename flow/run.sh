@@ -41,9 +41,22 @@ corner() {  # name, Liberty corner, extraction rules
         || fail "$reports/corner.log" "the $1 corner's reports failed"
 }
 
+# ACTIVITY
+# The routed netlist runs two refreshes at interval 6 on the kit's functional
+# cell models, and the typical corner reads its VCD beside the vectorless figure.
+activity="$work/activity"
+models="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+mkdir -p "$activity"
+(cd "$activity" && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s olosh_sequencer_activity -o activity.vvp \
+    "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" "$root/tb/olosh_sequencer_activity.sv" \
+    && vvp -n activity.vvp) > "$activity/activity.log" 2>&1 \
+    || fail "$activity/activity.log" "the routed netlist's activity run failed"
+test -s "$activity/activity.vcd" || fail "$activity/activity.log" "no VCD written"
+
 corner slow ss_100C_1v60 max
 corner fast ff_n40C_1v95 min
-corner typical tt_025C_1v80 nom
+CORNER_VCD="$activity/activity.vcd" CORNER_VCD_SCOPE=olosh_sequencer_activity/sequencer \
+    corner typical tt_025C_1v80 nom
 
 # FIGURES
 cd "$root"

@@ -18,6 +18,7 @@ ANTENNA_LINE = re.compile(r"\[INFO ANT-000[12]\] Found (\d+) (net|pin) violation
 CELL_HEADER = re.compile(r"Cell type report:\s+Count\s+Area")
 CELL_ROW = re.compile(rf"\s+(\S.*?)\s+(\d+)\s+({NUMBER})")
 POWER_TOTAL = re.compile(rf"Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%")
+ANNOTATION_ROW = re.compile(r"(\w+)\s+(\d+)")
 
 # physical-only classes of report_cell_usage, kept out of the cell count
 PHYSICAL = {"Fill cell", "Tap cell", "Endcap cell", "Generic Physical", "Cover", "Bump"}
@@ -147,6 +148,22 @@ def power_uw(path):
     return total * 1e6
 
 
+def vcd_pins(path):
+    """(annotated from the VCD, unannotated) pins from report_activity_annotation."""
+    path, lines = read_report(path)
+    rows = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = ANNOTATION_ROW.fullmatch(line.strip())
+        if not match or match.group(1) in rows:
+            raise MeasurementError(f"{path}:{number}: not an annotation row: {line.strip()}")
+        rows[match.group(1)] = int(match.group(2))
+    if rows.get("vcd", 0) == 0 or "unannotated" not in rows:
+        raise MeasurementError(f"{path}: no pin annotated from the VCD")
+    return rows["vcd"], rows["unannotated"]
+
+
 def figures(work):
     work = Path(work)
     if not work.is_dir():
@@ -169,6 +186,8 @@ def figures(work):
     typical = work / "corners" / TYPICAL
     result["cell_count"], result["area_um2"] = cells(typical / "cells.rpt")
     result["power_uw"] = power_uw(typical / "power.rpt")
+    result["vcd_pins"], result["vcd_unannotated_pins"] = vcd_pins(typical / "activity.rpt")
+    result["power_vcd_uw"] = power_uw(typical / "power_vcd.rpt")
     return result
 
 

@@ -28,6 +28,9 @@ def flow_folder(root, slow="flow_slack_hold_negative.txt", fast="flow_slack_setu
         shutil.copy(CASES / "flow_cells.txt", reports / "cells.rpt")
         shutil.copy(CASES / "flow_power.txt", reports / "power.rpt")
         shutil.copy(CASES / antennas, reports / "antennas.rpt")
+    typical = root / "corners" / "typical"
+    shutil.copy(CASES / "flow_activity.txt", typical / "activity.rpt")
+    shutil.copy(CASES / "flow_power_vcd.txt", typical / "power_vcd.rpt")
     return root
 
 
@@ -117,6 +120,17 @@ def test_garbled_power_fails():
         flow.power_uw(CASES / "flow_cells.txt")
 
 
+# ACTIVITY FROM THE VCD
+def test_vcd_pins():
+    assert flow.vcd_pins(CASES / "flow_activity.txt") == (1143, 0)
+
+
+@pytest.mark.parametrize("name", ["flow_activity_none.txt", "flow_activity_garbled.txt", "flow_power.txt"])
+def test_activity_without_vcd_pins_fails(name):
+    with pytest.raises(MeasurementError):
+        flow.vcd_pins(CASES / name)
+
+
 # WHOLE FOLDER
 def test_figures_of_a_flow_folder(tmp_path):
     result = flow.figures(flow_folder(tmp_path))
@@ -127,6 +141,8 @@ def test_figures_of_a_flow_folder(tmp_path):
     assert result["setup_slack_fast_ns"] == -1.25
     assert result["cell_count"] == 296
     assert result["power_uw"] == pytest.approx(0.48433, rel=1e-6)
+    assert result["power_vcd_uw"] == pytest.approx(0.40266, rel=1e-6)
+    assert result["vcd_pins"] == 1143
 
 
 def test_corners_are_not_swapped(tmp_path):
@@ -146,6 +162,7 @@ def test_main_prints_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("missing", ["corners/fast/slack.rpt", "corners/slow/check_setup.rpt",
                                      "corners/typical/power.rpt", "corners/typical/antennas.rpt",
+                                     "corners/typical/power_vcd.rpt", "corners/typical/activity.rpt",
                                      flow.ROUTE_METRICS])
 def test_missing_report_fails(tmp_path, capsys, missing):
     folder = flow_folder(tmp_path)
