@@ -11,8 +11,8 @@
 .csparam k_pair=8
 .csparam gain_out=2
 .csparam n_slope=1.2
-.param i_force=1u
-.csparam i_force=1u
+.param i_force=0.2u
+.csparam i_force=0.2u
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 100u {vdd})
@@ -56,19 +56,35 @@ iforce 0 rforce {i_force}
 xref1 rforce ref1 0 sky130_fd_pr__res_high_po w=0.35 l=72
 xref2 ref1 ref2 0 sky130_fd_pr__res_high_po w=0.35 l=72
 xref3 ref2 ref3 0 sky130_fd_pr__res_high_po w=0.35 l=72
-xref4 ref3 0 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref4 ref3 ref4 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref5 ref4 ref5 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref6 ref5 ref6 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref7 ref6 ref7 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref8 ref7 ref8 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref9 ref8 ref9 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref10 ref9 ref10 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref11 ref10 ref11 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref12 ref11 ref12 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref13 ref12 ref13 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref14 ref13 ref14 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref15 ref14 ref15 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref16 ref15 ref16 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref17 ref16 ref17 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref18 ref17 ref18 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref19 ref18 ref19 0 sky130_fd_pr__res_high_po w=0.35 l=72
+xref20 ref19 0 0 sky130_fd_pr__res_high_po w=0.35 l=72
 
 * run temperature in kelvin
 btemp tkelvin 0 v=temper+273.15
 
 .control
-save time i(vmeas) i(vmeas_dead) v(rforce) v(tkelvin)
+save time i(vmeas) i(vmeas_dead) v(rforce) v(tkelvin) v(xbias.st) v(xdead.st)
 tran 0.5u 500u 0 1u
 let ibranch = i(vmeas)
 let ibranch_dead = i(vmeas_dead)
 let resistance = v(rforce) / i_force
 let phit = boltz * v(tkelvin) / echarge
 let iexpected = gain_out * n_slope * phit * ln(k_pair) / resistance
-wrdata startup.txt ibranch ibranch_dead iexpected
+wrdata startup.txt ibranch ibranch_dead iexpected v(xbias.st) v(xdead.st) v(tkelvin)
 .endc
 .end

@@ -16,7 +16,7 @@ proc place {name device x y turn args} {
     select clear
 }
 
-set width 36.0
+set width 55.2
 set height 78.0
 
 # CORE ARRAY
@@ -95,27 +95,36 @@ via1 27.5 $bus(vss)
 via1 6.8 $bus(vss)
 
 # RESISTOR
-# Six units side by side, a dummy at each end, the four in series from rs to
-# VSS. Dummies are tied to VSS at both ends, the top over a met2 strap.
+# Twenty-two units side by side, a dummy at each end, the twenty in series
+# from rs to VSS, joined at the top after an odd unit and at the bottom after
+# an even one. Dummies are tied to VSS at both ends, the top over a met2 strap.
 set xr0 28.8
 set rpitch 1.2
 set yr 0.95
-foreach name {dr0 xr1 xr2 xr3 xr4 dr5} i {0 1 2 3 4 5} {
+set units 20
+set last [expr {$units + 1}]
+for {set i 0} {$i <= $last} {incr i} {
     set x [expr {$xr0 + $i * $rpitch}]
     set xres($i) [expr {$x + 0.175}]
+    set name [expr {$i == 0 || $i == $last ? "dr$i" : "xr$i"}]
     place $name sky130_fd_pr__res_high_po_0p35 $x $yr 0 l 72 guard 0
 }
 set rbot [expr {$yr + 1.05}]
 set rtop [expr {$yr + 75.05}]
-foreach {i j y1 y2} [list 1 2 [expr {$yr + 75.55}] [expr {$yr + 76.13}] \
-        3 4 [expr {$yr + 75.55}] [expr {$yr + 76.13}] \
-        2 3 [expr {$yr + 0.03}] [expr {$yr + 0.55}]] {
-    rect metal1 [expr {$xres($i) - 0.125}] $y1 [expr {$xres($j) + 0.125}] $y2
+for {set i 1} {$i < $units} {incr i} {
+    if {$i % 2} {
+        set y1 [expr {$yr + 75.55}]
+        set y2 [expr {$yr + 76.13}]
+    } else {
+        set y1 [expr {$yr + 0.03}]
+        set y2 [expr {$yr + 0.55}]
+    }
+    rect metal1 [expr {$xres($i) - 0.125}] $y1 [expr {$xres([expr {$i + 1}]) + 0.125}] $y2
 }
-foreach i {0 4 5} {
+foreach i [list 0 $units $last] {
     rect metal1 [expr {$xres($i) - 0.125}] 0.5 [expr {$xres($i) + 0.125}] 1.2
 }
-foreach i {0 5} {
+foreach i [list 0 $last] {
     via1 $xres($i) $rbot
     via1 $xres($i) $rtop
     rect metal2 [expr {$xres($i) - 0.16}] $rbot [expr {$xres($i) + 0.16}] $rtop
@@ -186,7 +195,8 @@ tap nsd nsc 0.3 $ym(db) 0.9 77.8
 
 # START-UP
 # Eight W 0.42 L 15 rows in one well under the VDD rail, in series from VDD at
-# the top left to st at the bottom left, their gates on one strap.
+# the top left to s8 at the bottom left, their gates on one strap. xp5 and
+# xp6 sit under the chain in the same well.
 set pchain sky130_fd_pr__pfet_01v8
 set xs 8.0
 set ys 65.1
@@ -214,16 +224,72 @@ rect metal1 [expr {$xsg - 0.15}] [expr {[row 0] + 0.935}] [expr {$xsg + 0.15}] [
 via1 $xsg [expr {[row 0] + 1.095}]
 rect metal2 [expr {$xna - 0.16}] [expr {[row 0] + 0.935}] [expr {$xsg + 0.16}] [expr {[row 0] + 1.255}]
 rect metal2 [expr {$xna - 0.16}] [expr {$bus(na) - 0.16}] [expr {$xna + 0.16}] [expr {[row 0] + 1.255}]
-# st: bottom left, down the channel on met3
+rect nwell 0 62.5 [expr {$xjr + 0.6}] $height
+
+# LATCH
+# xp5 under the chain's bottom left, xp6 beside it; xn6, xn7 and the q
+# capacitor xc1 on the array's top tap row.
+set yl 41.6
+place xp5 $pchain 8.0 63.3 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
+place xp6 $pfet 10.5 62.9 0 w 1 l 8 nf 1 guard 0 topc 1 botc 0
+place xn6 $nfet 8.0 $yl 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
+place xn7 $nfet 10.5 $yl 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+place xc1 $nfet 13.0 $yl 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
+
+# s8: the chain's bottom left down the left column into xp5
+rect metal1 $xjl 63.61 [expr {$xjl + 0.3}] [expr {[row 0] + 0.73}]
+rect metal1 $xjl 63.61 8.44 64.03
+
+# st: xp5's drain, down the channel on met3 to xn4, xn5 and xn6
 set xst 7.0
-set yst [expr {[row 0] + 0.52}]
-rect metal1 [expr {$xst - 0.16}] [expr {[row 0] + 0.31}] $xjl [expr {[row 0] + 0.73}]
-via1 $xst $yst
+set yst 62.9
+rect metal1 9.5 [expr {$yst - 0.16}] 9.73 64.03
+via1 9.615 $yst
+rect metal2 [expr {$xst - 0.16}] [expr {$yst - 0.16}] 9.775 [expr {$yst + 0.16}]
 via2 $xst $yst
 rect metal3 [expr {$xst - 0.2}] 2.2 [expr {$xst + 0.2}] $yst
 via2 $xst $bus(st)
+set ygst 42.9
+via2 $xst $ygst
+via1 8.79 42.425
+rect metal2 $xst [expr {$ygst - 0.19}] 8.95 [expr {$ygst + 0.19}]
+rect metal2 8.63 42.265 8.95 [expr {$ygst + 0.19}]
 
-rect nwell 0 [expr {$ys - 0.2}] [expr {$xjr + 0.6}] $height
+# pb over the channel on met3 to xp6's gate
+set ypl 64.53
+via1 $xpb $ypl
+via2 $xpb $ypl
+rect metal3 [expr {$xpb - 0.2}] [expr {$ypl - 0.2}] 15.2 [expr {$ypl + 0.2}]
+via2 15.0 $ypl
+via1 15.0 $ypl
+
+# q: xp5's gate, xp6's left drain, down on met2 to xn6, xn7 and xc1
+set xq 10.825
+via1 8.97 64.35
+rect metal2 8.81 64.19 [expr {$xq + 0.16}] 64.51
+via1 $xq 63.7
+rect metal2 [expr {$xq - 0.16}] 41.78 [expr {$xq + 0.16}] 64.51
+via1 9.435 41.94
+via1 11.435 41.94
+rect metal2 9.275 41.78 11.595 42.1
+via1 15.4 46.0
+rect metal2 [expr {$xq - 0.16}] 45.84 15.56 46.16
+
+# xp6's right source to VDD, through a well tap and a met2 riser from the rail
+set xvr 25.5
+via1 19.115 63.7
+rect metal2 18.955 63.54 [expr {$xvr + 0.16}] 63.86
+tap nsd nsc 20.5 63.3 23.5 63.9
+via1 22.0 63.7
+rect metal2 [expr {$xvr - 0.16}] 63.54 [expr {$xvr + 0.16}] 77.6
+via1 $xvr 77.6
+
+# latch sources and xc1's plates down to the tap row; xn7's gate on its source
+foreach x {8.03 10.53 13.03 17.32} {
+    rect metal1 $x 40.5 [expr {$x + 0.23}] 41.73
+}
+rect metal1 10.53 41.73 10.76 42.54
+rect metal1 10.53 42.31 10.81 42.54
 
 # INJECTOR AND OUTPUT DIODE
 place xn5 $nfet 0.8 1.2 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0

@@ -1,3 +1,4 @@
+import math
 import sys
 
 from olosh import post, wrdata
@@ -7,6 +8,8 @@ BAND = 0.02  # settled: within 2 % of the final current
 START_WINDOW = 0.30  # started: final current within 30 % of n*phiT*ln(K)/R
 HOLD_S = 50e-6  # the band must hold at least this long before the record ends
 CONSTANT_TOLERANCE = 1e-6
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
+KELVIN_RANGE = (200.0, 420.0)  # -73 to 147 C
 
 
 def settle_time(time, current, band=BAND, hold=HOLD_S):
@@ -47,8 +50,20 @@ def started_time(time, current, expected):
     return settle_time(time, current)
 
 
+def chain_ratio(drain, kelvin):
+    """Start-up chain's current over one core branch. The sense device copies
+    xn1 in weak inversion, so at a drain voltage V it sinks the fraction
+    1 - exp(-V/phiT) of the branch, and that is the chain's current."""
+    if not KELVIN_RANGE[0] <= kelvin <= KELVIN_RANGE[1]:
+        raise MeasurementError(f"temperature {kelvin:.4g} K is out of range: columns swapped")
+    phit = BOLTZMANN_OVER_CHARGE * kelvin
+    if drain < -phit:
+        raise MeasurementError(f"sense drain at {drain:.3e} V is below VSS")
+    return 1.0 - math.exp(-max(drain, 0.0) / phit)
+
+
 def figures(path):
-    time, (ramp, dead, expected_values) = wrdata.read(path, 3)
+    time, (ramp, dead, expected_values, drain, drain_dead, kelvin) = wrdata.read(path, 6)
     expected = expected_current(expected_values)
     result = {}
     startup = started_time(time, ramp, expected)
@@ -60,6 +75,7 @@ def figures(path):
     if dead_start is not None:
         result["dead_start_us"] = dead_start * 1e6
     result["dead_ratio"] = dead[-1] / expected
+    result["chain_ratio"] = max(chain_ratio(drain[-1], kelvin[-1]), chain_ratio(drain_dead[-1], kelvin[-1]))
     for name in ("startup_us", "dead_start_us"):
         if name not in result:
             print(f"startup: no {name}, the bias did not settle within 30 % of n*phiT*ln(K)/R", file=sys.stderr)

@@ -23,8 +23,14 @@ def first_order(delay, tau, final=FINAL):
     return [0.0 if t < delay else final * (1 - math.exp(-(t - delay) / tau)) for t in times()]
 
 
-def write_table(path, ramp, dead, expected=None):
-    return conftest.write_table(path, times(), ramp, dead, expected or [EXPECTED] * len(ramp))
+ROOM_K = 300.15
+PHIT_ROOM = startup.BOLTZMANN_OVER_CHARGE * ROOM_K
+
+
+def write_table(path, ramp, dead, expected=None, drain=1e-6, drain_dead=1e-6, kelvin=ROOM_K):
+    count = len(ramp)
+    return conftest.write_table(path, times(), ramp, dead, expected or [EXPECTED] * count,
+                                [drain] * count, [drain_dead] * count, [kelvin] * count)
 
 
 def test_first_order_settling(tmp_path):
@@ -114,7 +120,7 @@ def test_dead_bias_prints_no_time(tmp_path, capsys):
     assert startup.main(["startup", str(path)]) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
-    assert set(lines) == {"startup_us", "ibias_ua", "ibias_ratio", "dead_ratio"}
+    assert set(lines) == {"startup_us", "ibias_ua", "ibias_ratio", "dead_ratio", "chain_ratio"}
     assert "no dead_start_us" in captured.err
 
 
@@ -124,6 +130,36 @@ def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
     assert startup.main(["startup"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["startup_us"]) == pytest.approx(139.1, abs=0.1)
+
+
+# START-UP CHAIN
+def test_chain_ratio_of_a_tenth():
+    # the sense device sinks 1 - exp(-V/phiT) of the branch
+    assert startup.chain_ratio(PHIT_ROOM * math.log(10 / 9), ROOM_K) == pytest.approx(0.1, rel=1e-6)
+    assert startup.chain_ratio(PHIT_ROOM * math.log(2), ROOM_K) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_chain_ratio_follows_temperature():
+    drain = PHIT_ROOM * math.log(2)
+    hot = startup.chain_ratio(drain, 398.15)
+    assert hot == pytest.approx(1 - 2 ** -(ROOM_K / 398.15), rel=1e-6)
+    assert hot < 0.45
+
+
+def test_worst_chain_of_the_two_copies(tmp_path):
+    low, high = PHIT_ROOM * math.log(10 / 9), PHIT_ROOM * math.log(2)
+    ramp, dead = first_order(100e-6, 10e-6), first_order(1e-6, 0.5e-6)
+    one = startup.figures(write_table(tmp_path / "one.txt", ramp, dead, drain=low, drain_dead=high))
+    other = startup.figures(write_table(tmp_path / "other.txt", ramp, dead, drain=high, drain_dead=low))
+    assert one["chain_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert other["chain_ratio"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("drain, kelvin, message", [(ROOM_K, 0.01, "columns swapped"),
+                                                    (-0.1, ROOM_K, "below VSS")])
+def test_chain_ratio_of_bad_columns_fails(drain, kelvin, message):
+    with pytest.raises(MeasurementError, match=message):
+        startup.chain_ratio(drain, kelvin)
 
 
 @pytest.mark.parametrize(
