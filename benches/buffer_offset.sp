@@ -8,7 +8,7 @@ vinp inp 0 {vin}
 
 * BIAS
 * The ideal source stands for the bias cell's output mirror.
-ibias vdd nbias 0.5u
+ibias vdd nbias 0.1u
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLLOWER

@@ -161,16 +161,25 @@ rect metal1 0.4 0 1.2 4.4
 rect metal1 0.4 3.8 $ringl 4.4
 
 # COMPENSATION
-# Three legs of l 31.3 extract as one resistor of l 90, because the bends
+# Fifteen legs of l 30.156 extract as one resistor of l 450, because the bends
 # count for less than their drawn length.
-place xrz sky130_fd_pr__res_high_po_0p35 36.665 17.3 w 0.35 l 31.3 snake 1 nx 3 guard 1
-rect viali 37.585 18.3 37.755 20.1
-rect metal1 37.525 18.24 37.815 20.16
-rect viali 39.245 47.44 39.415 49.26
-rect metal1 39.185 47.38 39.475 49.32
-rect viali 38.415 17.48 38.585 17.65
-rect metal1 38.355 16.34 38.645 17.71
-rect metal1 $ringr 16.34 38.645 16.94
+set rzx 35.4
+set rzy 17.3
+set legs 15
+place xrz sky130_fd_pr__res_high_po_0p35 $rzx $rzy w 0.35 l 30.156 snake 1 nx $legs guard 1
+select cell xrz
+set rztop [expr {[lindex [box values] 3] / 200.0}]
+select clear
+set rzd2 [expr {$rzx + 1.005}]                      ;# first leg, d2 end
+set rzcz [expr {$rzd2 + ($legs - 1) * 0.83}]       ;# last leg, cz end
+set rzguard [expr {$rzx + 1.835}]
+rect viali [expr {$rzd2 - 0.085}] [expr {$rzy + 1.0}] [expr {$rzd2 + 0.085}] [expr {$rzy + 2.8}]
+rect metal1 [expr {$rzd2 - 0.145}] [expr {$rzy + 0.94}] [expr {$rzd2 + 0.145}] [expr {$rzy + 2.86}]
+rect viali [expr {$rzcz - 0.085}] [expr {$rztop - 2.82}] [expr {$rzcz + 0.085}] [expr {$rztop - 1.0}]
+rect metal1 [expr {$rzcz - 0.145}] [expr {$rztop - 2.88}] [expr {$rzcz + 0.145}] [expr {$rztop - 0.94}]
+rect viali [expr {$rzguard - 0.085}] [expr {$rzy + 0.18}] [expr {$rzguard + 0.085}] [expr {$rzy + 0.35}]
+rect metal1 [expr {$rzguard - 0.145}] 16.34 [expr {$rzguard + 0.145}] [expr {$rzy + 0.41}]
+rect metal1 $ringr 16.34 [expr {$rzguard + 0.145}] 16.94
 
 # Cc as four units, bottom plates joined on metal3
 set ccx 73.53
@@ -179,18 +188,19 @@ place xcc sky130_fd_pr__cap_mim_m3_1 [expr {$ccx - 23.46}] [expr {$ccy - 22.6}] 
 rect metal3 [expr {$ccx - 0.7}] 1.17 [expr {$ccx + 0.7}] [expr {$ccy + 22.0}]
 
 # cz across the top plates
-rect metal4 39.13 49.55 [expr {$ccx + 11.56}] 50.15
+set czy [expr {$rztop - 1.36}]
+rect metal4 [expr {$rzcz - 0.2}] 49.55 [expr {$ccx + 11.56}] 50.15
 rect metal4 [expr {$ccx - 13.02}] 49.1 [expr {$ccx - 12.5}] 49.6
 rect metal4 [expr {$ccx + 11.04}] 49.1 [expr {$ccx + 11.56}] 49.6
-rect metal4 39.13 48.7 39.53 49.6
-via1 39.33 48.9
-via2 39.33 48.9
-via3 39.33 48.9
+rect metal4 [expr {$rzcz - 0.2}] [expr {$czy - 0.2}] [expr {$rzcz + 0.2}] 49.6
+via1 $rzcz $czy
+via2 $rzcz $czy
+via3 $rzcz $czy
 
 # d2 to Rz
-rect metal3 [expr {$xd2 - 0.2}] 18.5 37.87 18.9
-via1 37.67 18.7
-via2 37.67 18.7
+rect metal3 [expr {$xd2 - 0.2}] 18.5 [expr {$rzd2 + 0.2}] 18.9
+via1 $rzd2 18.7
+via2 $rzd2 18.7
 
 # OUT from the sinks
 rect metal2 10.565 1.2 [expr {$ccx + 0.19}] 1.52
@@ -207,8 +217,9 @@ foreach {name x} $load {
 }
 
 # SECOND STAGE
-place xm6 sky130_fd_pr__pfet_01v8_lvt [expr {96.73 - 2.115}] [expr {$yload - 2.07}] \
-    w 3.5 l 1.5 nf 2 guard 0 topc 0 botc 1
+set x6 97.23                 ;# drain, OUT
+place xm6 sky130_fd_pr__pfet_01v8_lvt [expr {$x6 - 2.615}] [expr {$yload - 2.07}] \
+    w 3.5 l 2 nf 2 guard 0 topc 0 botc 1
 
 # load gates, diode at both A ends
 rect metal1 17.09 52.595 78.48 52.825
@@ -220,7 +231,7 @@ rect metal1 93.97 52.595 94.36 53.2
 # load drains and VDD sources
 set d2bus 56.99
 set d1bus 57.59
-foreach x {1.325 16.615 32.495 63.075 78.955 94.245 94.94 98.52} {
+foreach x {1.325 16.615 32.495 63.075 78.955 94.245 94.94 99.52} {
     rect metal1 [expr {$x - 0.115}] 56.4 [expr {$x + 0.115}] 58.2
 }
 foreach x {17.205 78.365} {
@@ -237,14 +248,16 @@ via2 $xd1 $d1bus
 via2 $xd2 $d2bus
 
 # second stage gate on d2, drain to OUT
-rect metal1 95.105 52.595 98.355 52.825
+rect metal1 95.105 52.595 99.355 52.825
 via1 98.0 52.71
 rect metal2 97.84 52.55 99.52 52.87
 rect metal2 99.2 52.55 99.52 [expr {$d2bus + 0.16}]
-via1 96.73 54.8
-via2 96.73 54.8
-via3 96.73 54.8
-rect metal4 96.47 [expr {$ccy - 22.6}] 96.99 55.0
+via1 $x6 54.8
+via2 $x6 54.8
+via3 $x6 54.8
+set xout 96.73
+rect metal4 [expr {$xout - 0.26}] [expr {$ccy - 22.6}] [expr {$xout + 0.26}] 55.0
+rect metal4 [expr {$xout - 0.26}] 54.5 [expr {$x6 + 0.2}] 55.0
 
 # NWELL AND TAP
 rect nwell 0.6 52.0 99.95 59.25
@@ -257,7 +270,7 @@ set ports [list \
     VSS metal1 30.0 0.4 \
     INP metal3 $xinp 0.4 \
     INN metal3 $xinn 0.4 \
-    OUT metal4 96.73 30.0 \
+    OUT metal4 $xout 30.0 \
     NBIAS metal2 0.3 3.175]
 set n 1
 foreach {name layer x y} $ports {
