@@ -116,7 +116,8 @@ datasheet:
 
 # datasheet plots, outside CI; two runs at a time, one core each
 PLOT_CORNERS := tt ss_cold ff_hot fs_hot
-PLOT_RUNS := $(foreach bench,droop plain_gate switch_leakage acquisition loop startup,$(PLOT_CORNERS:%=$(bench)_%)) system_tt
+PLOT_RUNS := $(foreach bench,droop plain_gate switch_leakage acquisition loop startup,$(PLOT_CORNERS:%=$(bench)_%)) system_tt \
+	bias_temp_tt
 
 plots: rtl layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib \
@@ -137,3 +138,11 @@ endef
 $(foreach bench,droop plain_gate switch_leakage,$(eval $(call plot_run,$(bench),--at temp=125 --at vdd=1.62)))
 $(foreach bench,acquisition startup system,$(eval $(call plot_run,$(bench),)))
 $(eval $(call plot_run,loop,--at vin=1.05))
+
+# the bias's output current from -40 to 125 C at tt
+build/plots/bias_temp_tt.log:
+	@mkdir -p $(@D)
+	signoff sim signoff/olosh.toml startup -j 1 --corner tt --at temp=-40,0,27,85,125 --samples 0 \
+		--out build/plots/bias_temp_tt > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@sed '/^Not a sign-off/d' $@

@@ -5,12 +5,13 @@
 .option method=gear
 
 * Started current n*phiT*ln(K)/R, times the output mirror's gain of 2. n is the
-* bulk-referred slope factor of nfet_01v8 in weak inversion, 1.15 to 1.23 in the
-* kit models over the three corners at the pair's 0 to 70 mV of source voltage.
+* bulk-referred slope factor of nfet_01v8 in weak inversion. At 0.05 uA a
+* branch it is 1.25 to 1.33 over the corners and crossings, fitted from the
+* core's own drop on the resistor against phiT*ln(K*I1/I2) in schematic runs.
 * It is bulk-referred because the K units' bulk is VSS, not their source.
 .csparam k_pair=8
 .csparam gain_out=2
-.csparam n_slope=1.2
+.csparam n_slope=1.29
 .param i_force=0.2u
 .csparam i_force=0.2u
 

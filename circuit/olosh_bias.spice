@@ -65,12 +65,14 @@ xn4 st na VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 xn5 pb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LATCH
-* xp6 copies a quarter of xp2; xn6 holds q low while st is high
-xp6 q pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xp6 copies about a tenth of xp2 and holds q at VDD once the core runs;
+* xn6 holds q low while st is high.
+xp6 q pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn6 q st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Leaks more than xp6 does from a dead core, so the zero-current state has q
-* low and the chain on.
-xn7 q VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Off, with its well on q, it leaks about three times what xp6 leaks with pb
+* at VDD, so a dead core can't hold the latch and the chain comes back on.
+* An lvt like xp6, because the two must track at every corner.
+xp7 VSS q q q sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * About 130 fF, so xp6's well junction can't couple q up with a supply ramp
 * and set the latch before the core has started.
 xc1 VSS q VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -11,64 +11,64 @@
      - fs_hot
    * - droop
      - at most 2.0 mV
-     - 0.03988
-     - 0.03017
-     - 0.132
-     - 0.3214
+     - 0.03223
+     - 0.02536
+     - 0.0995
+     - 0.2548
    * - droop_stretch
      - at most 0.5 mV, stretch
-     - 0.03988
-     - 0.03017
-     - 0.132
-     - 0.3214
+     - 0.03223
+     - 0.02536
+     - 0.0995
+     - 0.2548
    * - hold_error
      - within ±12 mV
-     - 2.059
-     - 1.962
-     - 2.376
-     - 2.401
+     - 1.961
+     - 1.879
+     - 2.185
+     - 2.143
    * - acquisition
      - at most 0.5 mV
-     - 2.885e-06
-     - 1.072e-06
-     - 2.498e-06
-     - 2.33e-07
+     - 3.075e-06
+     - 5.37e-05
+     - 3.095e-06
+     - 2.43e-07
    * - phase_margin
      - at least 50 deg
-     - 73.58
-     - 81.92
-     - 66.86
-     - 64.46
+     - 92.41
+     - 97.91
+     - 87.32
+     - 85.44
    * - startup
      - at most 200 us
-     - 84.94
-     - 100.2
-     - 84.27
-     - 81.98
+     - 103.5
+     - 105.4
+     - 102.4
+     - 102.3
    * - supply_current
      - at most 10 uA
-     - 7.16
+     - 1.43
      -
      -
      -
    * - function_typical
      - within ±12 mV
-     - 0.485
+     - 0.3715
      -
      -
      -
    * - function
      - within ±12 mV
-     - 0.485
-     - 0.2763
-     - 0.8822
-     - 0.935
+     - 0.3715
+     - 0.2081
+     - 0.6162
+     - 0.572
    * - model_droop
      - at most 1.0
-     - 0.005235
-     - 0.003734
-     - 0.008873
-     - 0.01216
+     - 0.007674
+     - 0.03515
+     - 0.006442
+     - 0.02152
    * - logic_bench
      - at most 0
      - 0
@@ -107,16 +107,16 @@
      - 0.6319
    * - pair_vds
      - at least 0.1 V
-     - 0.5841
-     - 0.3101
-     - 0.8656
-     - 0.5924
+     - 0.6741
+     - 0.3738
+     - 0.9911
+     - 0.7217
    * - pair_vds_hot
      - at least 0.1 V
-     - 0.467
-     - 0.4171
-     - 0.51
-     - 0.5924
+     - 0.5729
+     - 0.511
+     - 0.6311
+     - 0.7217
    * - mp_lead
      - at least 1 ns
      - 3.776
@@ -125,10 +125,16 @@
      - 4.892
    * - dead_start
      - at most 200 us
-     - 2.694
-     - 3.724
-     - 1.156
-     - 2.447
+     - 6.708
+     - 12.17
+     - 46.05
+     - 40.4
+   * - startup_chain
+     - at most 0.1
+     - 5.961e-05
+     - 6.624e-05
+     - 0.0001593
+     - 0.0001313
    * - lead_current
      - at most 100 nA
      - 1.983
@@ -137,13 +143,73 @@
      - 2.007
    * - model_hold_error
      - within ±12 mV
-     - 0.684
-     - 0.523
-     - 0.897
-     - 1.018
+     - 0.489
+     - 0.361
+     - 0.631
+     - 0.646
+   * - supply_fifth
+     - at most 1.5 uA
+     - 1.43
+     -
+     -
+     -
+   * - supply_corners
+     - at most 3 uA
+     - 1.43
+     - 1.01
+     - 2.305
+     - 2.24
    * - plain_gate_droop
      - at most 2.0 mV, stretch
      - 69.48 (missed)
      - 15.28 (missed)
      - 289.2 (missed)
      - 111.2 (missed)
+   * - sequencer_power
+     - at most 0.9 uW, stretch
+     - 0.4027
+     - 0.4027
+     - 0.4027
+     - 0.4027
+   * - psrr_step
+     - at most 100 uV, stretch
+     - 5.351
+     - 5.084
+     - 6.237
+     - 8.763
+   * - psrr_dc
+     - at least 40 dB, stretch
+     - 59.14
+     - 57.38
+     - 60.19
+     - 59.16
+   * - psrr_clock
+     - at least 20 dB, stretch
+     - 6.212 (missed)
+     - 5.665 (missed)
+     - 6.771 (missed)
+     - 6.448 (missed)
+   * - noise_out
+     - at most 50 uV, stretch
+     - 64.6 (missed)
+     - 60.32 (missed)
+     - 69.04 (missed)
+     - 70.58 (missed)
+   * - noise_ktc
+     - at most 50 uV, stretch
+     - 19.86
+     - 16.53
+     - 24.3
+     - 24.3
+   * - noise_hold_cap
+     - at least 8.8 pF, stretch
+     - 10.51
+     - 11.78
+     - 9.31
+     - 9.31
+   * - poly_noise
+     - 0.8 to 1.2
+     - 1
+     - 1
+     - 1
+     - 1

@@ -1,6 +1,6 @@
 .. Typed out by doc/values_table.py from the values.csv of signoff run signoff/olosh.toml at
-.. commit fc7481f, before the input gate, the bias and the core were drawn, and
-.. kept as it was then.
+.. commit 6741a26, at the full current, before every branch went to one fifth
+.. of it, and kept as it was then.
 
 .. list-table::
    :header-rows: 1
@@ -13,40 +13,40 @@
      - fs_hot
    * - droop
      - at most 2.0 mV
-     - 0.03309
-     - 0.02552
-     - 0.1013
-     - 0.2311
+     - 0.03988
+     - 0.03017
+     - 0.132
+     - 0.3214
    * - droop_stretch
      - at most 0.5 mV, stretch
-     - 0.03309
-     - 0.02552
-     - 0.1013
-     - 0.2311
+     - 0.03988
+     - 0.03017
+     - 0.132
+     - 0.3214
    * - hold_error
      - within ±12 mV
-     - 1.975
-     - 1.871
-     - 2.285
-     - 2.285
+     - 2.059
+     - 1.962
+     - 2.376
+     - 2.401
    * - acquisition
      - at most 0.5 mV
-     - 2.694e-06
-     - 1.065e-06
-     - 2.543e-06
-     - 2e-07
+     - 2.885e-06
+     - 1.072e-06
+     - 2.498e-06
+     - 2.33e-07
    * - phase_margin
      - at least 50 deg
      - 73.58
      - 81.92
-     - 66.89
-     - 64.49
+     - 66.86
+     - 64.46
    * - startup
      - at most 200 us
-     - 85.51
-     - 103.5
-     - 85.06
-     - 82.41
+     - 84.94
+     - 100.2
+     - 84.27
+     - 81.98
    * - supply_current
      - at most 10 uA
      - 7.16
@@ -55,22 +55,22 @@
      -
    * - function_typical
      - within ±12 mV
-     - 0.5062
+     - 0.485
      -
      -
      -
    * - function
      - within ±12 mV
-     - 0.5062
-     - 0.2844
-     - 0.8875
-     - 0.9449
+     - 0.485
+     - 0.2763
+     - 0.8822
+     - 0.935
    * - model_droop
      - at most 1.0
-     - 0.005302
-     - 0.004018
-     - 0.008183
-     - 0.01089
+     - 0.005235
+     - 0.003734
+     - 0.008873
+     - 0.01216
    * - logic_bench
      - at most 0
      - 0
@@ -111,38 +111,38 @@
      - at least 0.1 V
      - 0.5841
      - 0.3101
-     - 0.8654
-     - 0.5921
+     - 0.8656
+     - 0.5924
    * - pair_vds_hot
      - at least 0.1 V
-     - 0.4667
-     - 0.4168
-     - 0.5098
-     - 0.5921
+     - 0.467
+     - 0.4171
+     - 0.51
+     - 0.5924
    * - mp_lead
      - at least 1 ns
-     - 3.307
-     - 4.909
-     - 2.639
-     - 4.297
+     - 3.776
+     - 5.688
+     - 2.981
+     - 4.892
    * - dead_start
      - at most 200 us
-     - 2.624
-     - 3.52
-     - 1.519
-     - 2.417
+     - 2.694
+     - 3.724
+     - 1.156
+     - 2.447
    * - lead_current
      - at most 100 nA
-     - 0.7981
-     - 0.8039
-     - 3.503
-     - 1.361
+     - 1.983
+     - 1.989
+     - 3.931
+     - 2.007
    * - model_hold_error
      - within ±12 mV
-     - 0.681
-     - 0.52
-     - 0.895
-     - 1.013
+     - 0.684
+     - 0.523
+     - 0.897
+     - 1.018
    * - plain_gate_droop
      - at most 2.0 mV, stretch
      - 69.48 (missed)

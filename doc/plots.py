@@ -219,7 +219,7 @@ def plot_startup(runs, doc):
     for corner in CORNERS:
         folder = run_folder(runs, "startup", corner)
         folders.append(folder)
-        time, (ramp, _, expected) = wrdata.read(folder / "startup.txt", 3)
+        time, (ramp, _, expected, *_) = wrdata.read(folder / "startup.txt", 6)
         settled = startup.figures(folder / "startup.txt").get("startup_us")
         label = f"{corner}, settled at {settled:.0f} us" if settled is not None else f"{corner}, not settled"
         axis.plot(np.array(time) * 1e6, np.array(ramp) * 1e6, color=COLORS[corner], linewidth=1.2, label=label)
@@ -233,6 +233,40 @@ def plot_startup(runs, doc):
     axis.legend(fontsize=7)
     finish(fig, doc / "plot_startup.png", ["startup"], folders,
            "A 100 us ramp to each corner's own supply, at its own temperature.")
+
+
+# BIAS AGAINST TEMPERATURE
+def bias_point(folder):
+    """Settled output current (uA), n phiT ln(K)/R times the mirror gain (uA)
+    and temperature (C) of one startup run."""
+    _, (ramp, _, expected, _, _, kelvin) = wrdata.read(folder / "startup.txt", 6)
+    return ramp[-1] * 1e6, expected[0] * 1e6, kelvin[-1] - 273.15
+
+
+def plot_bias_temp(runs, doc):
+    parent = runs / "bias_temp_tt" / "spec" / "startup"
+    folders = sorted(path for path in parent.iterdir() if path.is_dir()) if parent.is_dir() else []
+    if len(folders) < 3:
+        raise MeasurementError(f"{parent}: {len(folders)} temperature runs, expected at least 3")
+    points = sorted((bias_point(folder) for folder in folders), key=lambda point: point[2])
+    current, expected, temp = (np.array(column) for column in zip(*points))
+    fig, axis = figure()
+    axis.plot(temp, current, "o-", color=COLORS["tt"], linewidth=1.2, label="tt, 1.8 V")
+    axis.plot(temp, expected, "--", color=COLORS["tt"], linewidth=0.8, label="tt, n phiT ln(K)/R times 2")
+    corner_folders = []
+    for corner in CORNERS:
+        folder = run_folder(runs, "startup", corner)
+        corner_folders.append(folder)
+        value, _, celsius = bias_point(folder)
+        axis.plot([celsius], [value], "s", color=COLORS[corner], label=f"{corner}, {value * 1e3:.0f} nA")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("NBIAS output current (uA)")
+    axis.set_ylim(bottom=0)
+    axis.set_title("olosh_bias output current, twice one core branch")
+    small(axis)
+    axis.legend(fontsize=7)
+    finish(fig, doc / "plot_bias_temp.png", ["startup"], folders + corner_folders,
+           "Settled value 400 us after a 100 us supply ramp; the corners at their own supply and temperature.")
 
 
 # REFRESH
@@ -265,7 +299,8 @@ def main(argv):
     doc = Path(argv[2]) if len(argv) > 2 else Path("doc")
     plt.switch_backend("Agg")
     try:
-        for plot in (plot_droop, plot_leakage, plot_acquisition, plot_loop, plot_startup, plot_refresh):
+        for plot in (plot_droop, plot_leakage, plot_acquisition, plot_loop, plot_startup, plot_bias_temp,
+                     plot_refresh):
             plot(runs, doc)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)

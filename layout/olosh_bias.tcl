@@ -227,13 +227,13 @@ rect metal2 [expr {$xna - 0.16}] [expr {$bus(na) - 0.16}] [expr {$xna + 0.16}] [
 rect nwell 0 62.5 [expr {$xjr + 0.6}] $height
 
 # LATCH
-# xp5 under the chain's bottom left, xp6 beside it; xn6, xn7 and the q
-# capacitor xc1 on the array's top tap row.
+# xp5 under the chain's bottom left, xp6 beside it; xn6 and the q capacitor
+# xc1 on the array's top tap row; xp7 in a well of its own on q.
 set yl 41.6
 place xp5 $pchain 8.0 63.3 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
-place xp6 $pfet 10.5 62.9 0 w 1 l 8 nf 1 guard 0 topc 1 botc 0
+place xp6 $pfet 10.5 62.9 0 w 0.42 l 8 nf 1 guard 0 topc 1 botc 0
 place xn6 $nfet 8.0 $yl 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
-place xn7 $nfet 10.5 $yl 0 w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0
+place xp7 $pfet 20.5 53.0 0 w 0.42 l 2.8 nf 1 guard 0 topc 1 botc 0
 place xc1 $nfet 13.0 $yl 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
 
 # s8: the chain's bottom left down the left column into xp5
@@ -260,36 +260,43 @@ set ypl 64.53
 via1 $xpb $ypl
 via2 $xpb $ypl
 rect metal3 [expr {$xpb - 0.2}] [expr {$ypl - 0.2}] 15.2 [expr {$ypl + 0.2}]
-via2 15.0 $ypl
-via1 15.0 $ypl
+rect metal3 14.8 63.75 15.2 [expr {$ypl + 0.2}]
+via2 15.0 63.95
+via1 15.0 63.95
 
-# q: xp5's gate, xp6's left drain, down on met2 to xn6, xn7 and xc1
+# q: xp5's gate, xp6's left drain, down on met2 to xn6, xc1 and xp7
 set xq 10.825
 via1 8.97 64.35
 rect metal2 8.81 64.19 [expr {$xq + 0.16}] 64.51
-via1 $xq 63.7
+via1 $xq 63.42
 rect metal2 [expr {$xq - 0.16}] 41.78 [expr {$xq + 0.16}] 64.51
 via1 9.435 41.94
-via1 11.435 41.94
-rect metal2 9.275 41.78 11.595 42.1
+rect metal2 9.275 41.78 [expr {$xq + 0.16}] 42.1
 via1 15.4 46.0
-rect metal2 [expr {$xq - 0.16}] 45.84 15.56 46.16
+rect metal2 [expr {$xq - 0.16}] 45.84 25.16 46.16
+via1 25.0 54.3
+rect metal2 24.84 45.84 25.16 54.46
 
 # xp6's right source to VDD, through a well tap and a met2 riser from the rail
 set xvr 25.5
-via1 19.115 63.7
-rect metal2 18.955 63.54 [expr {$xvr + 0.16}] 63.86
+via1 19.115 63.42
+rect metal2 18.955 63.26 [expr {$xvr + 0.16}] 63.58
 tap nsd nsc 20.5 63.3 23.5 63.9
-via1 22.0 63.7
-rect metal2 [expr {$xvr - 0.16}] 63.54 [expr {$xvr + 0.16}] 77.6
+via1 22.0 63.42
+rect metal2 [expr {$xvr - 0.16}] 63.26 [expr {$xvr + 0.16}] 77.6
 via1 $xvr 77.6
 
-# latch sources and xc1's plates down to the tap row; xn7's gate on its source
-foreach x {8.03 10.53 13.03 17.32} {
+# xn6's source and xc1's plates down to the tap row
+foreach x {8.03 13.03 17.32} {
     rect metal1 $x 40.5 [expr {$x + 0.23}] 41.73
 }
-rect metal1 10.53 41.73 10.76 42.54
-rect metal1 10.53 42.31 10.81 42.54
+
+# xp7: source, gate and well on q, drain down to the tap row
+rect nwell 19.8 52.4 25.9 55.4
+tap nsd nsc 24.6 53.2 25.4 54.6
+rect metal1 23.8 53.31 24.6 53.73
+rect metal1 23.75 53.935 24.6 54.165
+rect metal1 20.71 40.5 20.94 53.73
 
 # INJECTOR AND OUTPUT DIODE
 place xn5 $nfet 0.8 1.2 0 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0
