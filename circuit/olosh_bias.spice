@@ -35,7 +35,7 @@ xr18 r17 r18 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xr19 r18 r19 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xr20 r19 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=72
 
-* lvt, VSG 0.76 V at ss_cold; L 8 for matching and output resistance
+* lvt, VSG near 0.62 V at ss_cold; L 8 for matching and output resistance
 xp1 na pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -17,16 +17,22 @@ configuration and holds each bench's figure to the specification's limit at
 the crossing's own supply and temperature. ``make crossings`` runs it and
 types out the table below from the run's values.
 
-The table is from a run on the flat extraction of the whole drawn core, as
-the whole-circuit rows see it. Its rows took 76 s on 8 cores. Earlier runs,
-on the core with the input gate and bias as schematics with wire loads and
-on the schematics alone, also met every row.
+The table is from a run on the flat extraction of the whole drawn core at
+a fifth of the first design's current, as the whole-circuit rows see it.
+Its rows took 180 s on 3 of 8 cores. Earlier runs at the full current (the
+core drawn, or the input gate and bias as schematics with wire loads, or the
+schematics alone) also met every row.
 
-Every row was met at every crossing. The supply current row is printed only,
-because the specification gives supply current at the typical corner alone.
-It rises above 10 uA at ss, 1.62 V, 125 C with res low (10.52 uA) and at ff,
-1.62 V, 125 C (10.17 uA), against 7.0 uA at tt, 1.62 V. The bias current is
-PTAT and set by res_high_po, so it is highest hot with low resistance.
+Every row was met at every crossing. The supply current, held here to the
+project's 3 uA for every corner, is 1.03 to 2.16 uA, highest at ss, 1.62 V,
+125 C with res low (2.12 uA there, 2.16 uA at ff, 1.62 V, 125 C). At the
+full current the same points gave 5.15 to 10.52 uA, over the
+specification's 10 uA at those two. The bias current is PTAT and set by
+res_high_po, so it is highest hot with low resistance.
+
+The first run at a fifth of the current printed no start-up figure at ff,
+1.98 V, -40 C: the bias started, but at 1.32 times the bench's estimate,
+outside its 30 % window (notes, One fifth of the current).
 
 .. include:: crossings_table.rst
 

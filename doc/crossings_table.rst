@@ -17,88 +17,100 @@
      - ff_high_cold_far
    * - droop
      - at most 2.0 mV
-     - 0.0001631
-     - 0.0001934
-     - 0.0001206
-     - 0.0001617
-     - 0.001677
-     - 0.002074
-     - 0.009075
-     - 0.007897
-     - 0.0002041
-     - 0.0001523
+     - 2.974e-05
+     - 0.000421
+     - 0.0004781
+     - 1.876e-05
+     - 0.002651
+     - 0.001571
+     - 0.006285
+     - 0.005076
+     - 8.38e-05
+     - 0.001104
    * - hold_error
      - within ±12 mV
-     - 0.484
-     - 0.501
-     - 0.304
-     - 0.362
-     - 0.487
-     - 0.584
-     - 0.834
-     - 0.712
-     - 0.54
-     - 0.449
+     - 0.368
+     - 0.39
+     - 0.242
+     - 0.294
+     - 0.317
+     - 0.403
+     - 0.572
+     - 0.456
+     - 0.463
+     - 0.38
    * - acquisition
      - at most 0.5 mV
+     - 2e-07
+     - 6.3e-07
+     - 2.546e-05
+     - 6.408e-06
+     - 6.802e-05
      - 1e-07
-     - 6.95e-07
-     - 6.274e-06
-     - 6.338e-06
-     - 5.6e-08
-     - 1e-07
-     - 7.49e-07
-     - 7.59e-07
-     - 1e-07
-     - 1.33e-07
+     - 6.59e-07
+     - 9.721e-05
+     - 1.7e-07
+     - 4.238e-05
    * - phase_margin
      - at least 50 deg
-     - 73.31
-     - 73.84
-     - 82.63
-     - 70.04
-     - 80.68
-     - 67.9
-     - 66.5
-     - 79.2
-     - 67.01
-     - 79.7
+     - 92.08
+     - 92.71
+     - 98.98
+     - 88.57
+     - 99.44
+     - 88.17
+     - 86.98
+     - 98.48
+     - 86.62
+     - 97.57
    * - startup
      - at most 200 us
-     - 86.35
-     - 85.91
-     - 100.2
-     - 88.46
-     - 82.18
-     - 83.33
-     - 82.15
-     - 80.73
-     - 87.33
-     - 100.2
+     - 105.1
+     - 103.2
+     - 104.6
+     - 103.2
+     - 103.6
+     - 102.5
+     - 102.4
+     - 103.4
+     - 103
+     - 103.9
    * - dead_start
      - at most 200 us
-     - 3.039
-     - 2.304
-     - 2.672
-     - 2.427
-     - 2.921
-     - 2.591
-     - 2.358
-     - 2.51
-     - 2.12
-     - 2.401
+     - 6.15
+     - 3.968
+     - 2.47
+     - 3.79
+     - 6.571
+     - 3.322
+     - 4.028
+     - 5.331
+     - 4.702
+     - 2.919
+   * - startup_chain
+     - at most 0.1
+     - 4.201e-05
+     - 0.0001011
+     - 0.0001759
+     - 0.0001327
+     - 0.0001693
+     - 0.0001288
+     - 0.0001322
+     - 0.0001733
+     - 0.0001032
+     - 0.0001367
    * - function
      - within ±12 mV
-     - 0.4774
-     - 0.4934
-     - 0.2842
-     - 0.344
-     - 0.4802
-     - 0.581
-     - 0.8528
-     - 0.7263
-     - 0.5247
-     - 0.4313
+     - 0.3608
+     - 0.382
+     - 0.222
+     - 0.2755
+     - 0.3094
+     - 0.3994
+     - 0.5907
+     - 0.4688
+     - 0.4476
+     - 0.3614
    * - switch_leakage
      - at most 1.76 pA
      - 2.255e-05
@@ -113,16 +125,16 @@
      - 9.975e-06
    * - pair_vds
      - at least 0.1 V
-     - 0.4063
-     - 0.762
-     - 0.666
-     - 0.648
-     - 0.4171
-     - 0.3873
-     - 0.51
-     - 0.5419
-     - 0.7747
-     - 0.7948
+     - 0.4942
+     - 0.8537
+     - 0.7309
+     - 0.7222
+     - 0.511
+     - 0.4959
+     - 0.6311
+     - 0.6475
+     - 0.8573
+     - 0.8669
    * - mp_lead
      - at least 1 ns
      - 5.12
@@ -143,19 +155,19 @@
      - 1.98
      - 2.01
      - 2.01
-     - 3.686
-     - 3.664
+     - 3.687
+     - 3.659
      - 1.961
      - 1.961
-   * - supply_current
-     - at most 10 uA, stretch
-     - 7.021
-     - 7.302
-     - 5.374
-     - 7.2
-     - 7.88
-     - 10.52 (missed)
-     - 10.17 (missed)
-     - 7.658
-     - 6.893
-     - 5.153
+   * - supply_corners
+     - at most 3 uA
+     - 1.4
+     - 1.459
+     - 1.067
+     - 1.421
+     - 1.598
+     - 2.12
+     - 2.158
+     - 1.659
+     - 1.368
+     - 1.029

@@ -6,9 +6,10 @@ of a SKY130 power-management chip sleeps, and refreshes it at an interval set
 by pins. Its hold switch Mp is a pfet_01v8_lvt whose source side and n-well
 are tied to the output buffer during hold, with its gate at VDD, so Mp's
 channel and drain junction see only the buffer's offset. At 125 C the held
-output droops by at most 0.321 mV over 10 ms at every corner with mismatch
-(0.336 mV with the extraction's MIM over-count taken out), where a plain transmission gate of minimum lvt devices on the same capacitor
-loses 15 to 289 mV.
+output droops by at most 0.279 mV over 10 ms at every corner with mismatch
+(0.292 mV with the extraction's MIM over-count taken out), where a plain
+transmission gate of minimum lvt devices on the same capacitor loses 15 to
+289 mV. The core draws 1.43 uA at tt and at most 2.31 uA at the corners.
 
 .. code-block:: text
 
@@ -48,43 +49,48 @@ Summary
      - Source
    * - Droop over 10 ms of hold, 125 C, 1.2 V
      - at most 2 mV (stretch 0.5 mV)
-     - 0.321 mV
+     - 0.279 mV
      - fs_hot, 1.62 V, sample 5
      - extracted
    * - Held output minus input, 0.9 and 1.2 V
      - within ±12 mV
-     - 2.40 mV
-     - fs_hot, 1.2 V, sample 2
+     - 1.72 mV
+     - ff_hot, 1.2 V, sample 1
      - extracted
    * - Settling 50 us after a 0.3 V step, rising and falling
      - at most 0.5 mV
-     - 2.9e-6 mV
-     - tt
+     - 5.4e-5 mV
+     - ss_cold
      - extracted
    * - Buffer phase margin, 10 pF load, 0.9 to 1.2 V
      - at least 50 deg
-     - 64.5 deg
-     - fs_hot, 0.9 V
+     - 85.4 deg
+     - fs_hot, 1.2 V
      - extracted
    * - Bias start-up from a 100 us supply ramp
      - at most 200 us
-     - 100.2 us
+     - 106.0 us
      - ss_cold
      - extracted (bias)
    * - Supply current over a refresh, 1.8 V, 27 C
-     - at most 10 uA
-     - 7.16 uA
+     - at most 10 uA (project 1.5 uA)
+     - 1.43 uA
      - tt
+     - extracted
+   * - Supply current over a refresh, every corner
+     - project: at most 3 uA
+     - 2.31 uA
+     - ff_hot
      - extracted
    * - Whole circuit with its sequencer, output minus input
      - within ±12 mV
-     - 0.94 mV
-     - fs_hot
+     - 0.62 mV
+     - ff_hot
      - extracted and RTL
    * - Model droop against transistors (error over max(25 %, 50 uV))
      - at most 1
-     - 0.012
-     - fs_hot, 1.98 V
+     - 0.024
+     - ss_cold, 1.98 V
      - model and extracted
    * - Sequencer bench, failed checks
      - 0
@@ -154,7 +160,7 @@ sequencer is rtl/olosh_sequencer.sv, and its smp and tie drive SMP and TIE.
      - out
      - sample and hold phases, never high together, one cycle apart
 
-The drawn core is 149.2 by 143.0 um (21,325 um²). Its six pins lie on its
+The drawn core is 168.4 by 143.0 um (24,069 um²). Its six pins lie on its
 boundary, each a labelled strip of metal that reaches the edge; x is the
 strip's centre from the core's lower-left corner, as the LEF gives it:
 
@@ -260,16 +266,16 @@ it within one new interval plus the four-cycle lead.
 
 At 125 C the hold should not exceed interval 11 (328 ms). The refresh
 records at fs_hot, 1.62 V, with the droop row's ten mismatch samples meet
-±12 mV at interval 11 (worst +10.15 mV, sample 2), and miss it at interval
-12 (up to 17.9 mV) and at interval 15 (up to 129.6 mV) (model, fitted on the
-extracted core, Refresh records). With nominal devices every corner meets it
-at interval 15. The sequencer does not limit the interval by itself.
+±12 mV at interval 11 (worst -8.38 mV, sample 5), and miss it at interval
+12 (up to -15.9 mV) and at interval 15 (up to -121.5 mV) (model, fitted on
+the extracted core, Refresh records). With nominal devices every corner
+meets it at interval 12, and at interval 15 all but fs_hot at 1.62 V
+(-14.5 mV). The sequencer does not limit the interval by itself.
 
-The margin at interval 11 is thin. On samples 5 and 7 the model's 10 ms
-droop is 24 % below the transistors' (Channel model below). Scaling those
-two samples' drift by that ratio, by hand, takes sample 5 from -8.99 to
-about -11.5 mV at interval 11, still within ±12 mV; no transistor run of a
-328 ms hold was made.
+On sample 5 the model's 10 ms droop is 18 % below the transistors' (Channel
+model below). Scaling its drift by that ratio, by hand, takes it from -8.38
+to about -10.2 mV at interval 11, still within ±12 mV; no transistor run of
+a 328 ms hold was made.
 
 Characteristics by corner
 -------------------------
@@ -282,23 +288,23 @@ comparison gate below, printed only.
 
 .. include:: datasheet_table.rst
 
-The same run at commit fc7481f, before the input gate, the bias and the
-core were drawn, gave the table below. It simulated the hold switch, hold
-capacitor and buffer from their extracted layouts and the input gate, the
-bias and the wiring between cells as schematics with estimated wire loads.
+The same run at commit 6741a26, at the full current with the whole core
+drawn, gave the table below (it had no supply rejection, noise, start-up
+chain or sequencer power rows yet).
 
 .. include:: datasheet_table_before.rst
 
-Every locked and project row is met at every corner in both. Droop's worst
-sample at fs_hot, 1.62 V rose from 0.231 mV (sample 2) to 0.321 mV (sample
-5). The nominal droop there moved from 0.01867 to 0.01877 mV (model bench,
-transistor run), so the drawn cells and wiring changed it by 0.5 %. The
-rise comes from the mismatch draws: the kit draws each device's mismatch in
-netlist order, and the flat extraction holds more devices in another order,
-so the ten samples are ten other draws. Sample 2 now gives 0.212 mV. With the
-extracted wiring in place of the estimates, the start-up rows fell by up to
-3 %, mp_lead rose by 13 to 16 %, and the lead current rose from 3.50 to
-3.93 nA at ff_hot.
+Every locked and project row is met at every corner in both. At a fifth of
+the current the supply fell from 7.16 to 1.43 uA at tt. The phase margin
+rose (64.5 to 85.4 deg at worst) with the unity-gain frequency down from
+361 to 486 kHz to 96 to 148 kHz, the bias settles from the ramp a few
+microseconds later (106.0 us at worst), and the dead copy starts in 3.1 to
+9.9 us, from 1.2 to 3.7 us. Droop's worst fell from 0.321 to 0.279 mV and
+held error's from 2.40 to 1.72 mV. Those two are set by the buffer's
+offset on the ten mismatch samples, and the redrawn bias and buffer changed
+the flat extraction's device order, which the kit's mismatch draws follow,
+so these are ten other draws; over 40 schematic samples at tt the buffer's
+offset sigma rose from 1.02 to 1.21 mV (notes, One fifth of the current).
 
 Magic's extraction counts metal4 over metal3 inside each MIM unit on top of
 the kit's MIM model, which already holds the plate (notes, Extracted MIM
@@ -320,28 +326,28 @@ that corner:
    * - tt
      - 10.51 pF
      - 10.09 pF
-     - 0.0399 mV
-     - 0.0415 mV
+     - 0.0336 mV
+     - 0.0350 mV
    * - ss_cold
      - 11.78 pF
      - 11.36 pF
-     - 0.0302 mV
-     - 0.0313 mV
+     - 0.0261 mV
+     - 0.0270 mV
    * - ff_hot
      - 9.31 pF
      - 8.90 pF
-     - 0.132 mV
-     - 0.138 mV
+     - 0.110 mV
+     - 0.116 mV
    * - fs_hot
      - 9.31 pF
      - 8.90 pF
-     - 0.321 mV
-     - 0.336 mV
+     - 0.279 mV
+     - 0.292 mV
 
 The capacitances are row ``capacitance`` of ``signoff run
 signoff/olosh_hold_cap.toml``; ff_hot and fs_hot take the kit's cap-low
 model. Without the over-count the capacitor keeps 8.90 pF against its own
-row's 8.8 pF, and the worst droop, 0.336 mV, keeps the stretch row's
+row's 8.8 pF, and the worst droop, 0.292 mV, keeps the stretch row's
 0.5 mV. The excess measured earlier on the bare array, 457 fF (notes, Extracted
 MIM capacitance reads high), is 44 fF above this area term; the same rules'
 fringe terms, which the area term leaves out, were not computed.
@@ -368,7 +374,7 @@ extraction at the four corners):
    * - signoff/olosh_buffer.toml
      - offset as a follower, 10 samples
      - within ±4 mV
-     - -1.62 mV, ss_cold, vin 0.9 V (up to +1.41 mV)
+     - +1.54 mV, ff_hot, vin 0.9 V (down to -1.26 mV)
    * - signoff/olosh_input_gate.toml
      - leakage from MID at 1.2 V into IN at 0 V, gate open, 125 C, 1.62
        and 1.98 V
@@ -377,11 +383,15 @@ extraction at the four corners):
    * - signoff/olosh_bias.toml
      - bias released from zero current
      - at most 200 us
-     - 3.72 us, ss_cold
+     - 9.94 us, ss_cold
+   * - signoff/olosh_bias.toml
+     - start-up chain's current over one branch, running
+     - at most 0.1
+     - 1.6e-4, ff_hot
    * - signoff/olosh_core.toml
      - held output minus input, vin 0.9 and 1.2 V, nominal devices
      - within ±12 mV
-     - 0.93 mV, fs_hot, vin 1.2 V
+     - 0.61 mV, ff_hot, vin 1.2 V
    * - signoff/olosh_core.toml
      - each switching net's coupling to HOLD
      - at most 0.1 fF
@@ -400,10 +410,46 @@ moves HOLD by about 17 uV, and it is part of the pedestal that
 Supply and area
 ---------------
 
-The analog supply current is 7.16 uA at tt, mean over a sample and 200 us of
-hold (extracted core). At the crossings of the ranges it reaches 10.52 uA at ss,
-1.62 V, 125 C with res low, which the specification's typical-only row does
-not judge (notes, Crossings).
+Every branch runs at a fifth of the first design's current: two bias
+branches of 0.05 uA, 0.1 uA out of the bias into NBIAS, a 0.2 uA tail and a
+1.0 uA second stage at tt. The analog supply current, mean over a sample
+and 200 us of hold on the extracted core (row ``supply_corners``), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full current
+     - A fifth
+   * - tt, 1.8 V, 27 C
+     - 7.16 uA
+     - 1.43 uA
+   * - ss_cold, 1.62 V, -40 C
+     - 5.11 uA
+     - 1.01 uA
+   * - ff_hot, 1.98 V, 125 C
+     - 10.57 uA
+     - 2.31 uA
+   * - fs_hot, 1.62 V, 125 C
+     - 10.54 uA
+     - 2.24 uA
+
+The full-current figures are ``signoff sim signoff/olosh.toml supply`` at
+commit 13cdab9, the design before the change with the supply rejection and
+noise benches added. The project holds it to 1.5 uA at tt
+(``supply_fifth``) and 3 uA at every corner; the specification's row allows 10 uA at tt. At the ten crossings of
+the ranges it is 1.03 to 2.16 uA (at the full current 5.15 to 10.52 uA),
+highest hot with res low, because the bias current is PTAT over
+res_high_po (Crossings).
+
+The sequencer draws 0.403 uW at tt_025C_1v80 with the activity of its own
+routed netlist over two refreshes at interval 6 (row ``sequencer_power``:
+the flow's netlist simulated on the kit's functional cell models in Icarus,
+its VCD read by OpenSTA, 1,143 pins annotated and none left out), and
+0.488 uW in the vectorless estimate with every input toggling 0.1 times a
+cycle. At 1.8 V that is 0.22 uA, so the whole channel, core and sequencer,
+draws 1.65 uA at tt. The clock dominates the sequencer's figure (0.18 uW of
+clock tree, 0.20 uW of flip-flops), so it hardly changes with the interval.
 
 .. list-table::
    :header-rows: 1
@@ -424,18 +470,71 @@ not judge (notes, Crossings).
      - 10.3 x 5.1 um (52.4 um²)
      - drawn
    * - olosh_bias
-     - 36.0 x 78.0 um (2,809 um²)
+     - 55.2 x 78.0 um (4,307 um²)
      - drawn
    * - olosh_core, the five cells wired, with its p-tap ring
-     - 149.2 x 143.0 um (21,325 um²)
+     - 168.4 x 143.0 um (24,069 um²)
      - drawn
    * - olosh_sequencer
      - 308 cells, 3,117 um² of cells, 88.3 x 88.3 um die at 40 %
      - flow
 
-The sequencer draws 0.488 uW at tt_025C_1v80 in the flow's power report,
-with every input toggling 0.1 times a clock cycle. That is an estimate, not
-a simulation.
+The bias grew from 36.0 to 55.2 um wide for its five-times-longer resistor,
+and the core with it; the core's top right, about 60 by 60 um, is empty.
+
+Supply rejection and noise
+--------------------------
+
+benches/psrr.sp and benches/noise.sp hold the extracted core in hold at
+vin 1.2 V, the input gate open and the tie gate closed, with nominal
+devices. A 10 mV step on VDD (the drivers' supply steps with it) is read
+1 ms later as the difference from a second core on a flat supply. The ac
+rejection is from VDD to OUT; "DC" is 100 Hz, the lowest frequency a 10 ms
+hold sees, with HOLD's operating point set by a 100 GOhm bench resistor.
+The noise is OUT's .noise from 1 Hz to 100 kHz in hold, an estimate,
+because ngspice has no periodic noise analysis; the sampled kT/C of the hold
+capacitor, measured at each corner, adds to it as power. Row ``poly_noise``
+checks at every corner that the kit's res_high_po makes 4kTR in .noise
+(ratio 1.000). Before is the same benches at commit 13cdab9 (full
+current), after is ``signoff run signoff/olosh.toml``; tt / ss_cold /
+ff_hot / fs_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target, stretch
+     - Full current
+     - A fifth
+   * - OUT after a 10 mV VDD step
+     - at most 100 uV
+     - 5.25 / 5.12 / 6.05 / 10.37 uV
+     - 5.35 / 5.09 / 6.24 / 8.76 uV
+   * - Rejection at 100 Hz
+     - at least 40 dB
+     - 64.9 / 64.7 / 64.0 / 58.8 dB
+     - 59.1 / 57.4 / 60.2 / 59.2 dB
+   * - Rejection at 100 kHz
+     - at least 20 dB
+     - 13.8 / 11.8 / 15.6 / 15.2 dB (missed)
+     - 6.2 / 5.7 / 6.8 / 6.5 dB (missed)
+   * - OUT noise, 1 Hz to 100 kHz
+     - at most 50 uV rms
+     - 33.9 / 32.0 / 37.1 / 38.4 uV
+     - 64.6 / 60.4 / 69.1 / 70.6 uV (missed)
+   * - Sampled kT/C of the hold capacitor
+     - at most 50 uV rms
+     - 19.9 / 16.5 / 24.3 / 24.3 uV
+     - 19.9 / 16.5 / 24.3 / 24.3 uV
+
+The step moves OUT the same way as VDD; at the full current HOLD itself
+moved 4.94 of the 5.25 uV at tt (the psrr bench's waveform). At a fifth of
+the current the buffer's unity-gain frequency fell from 361 to 486 kHz to
+96 to 148 kHz over the corners (loop bench, vin 1.05 V), so its whole
+white-noise band, about 180 nV/rtHz at tt, now lies inside 100 kHz, and the
+loop has no gain left there to reject the supply. The two rows miss their
+stretch targets and stay printed; more Cc would lower the noise, whose
+integral scales as kT/Cc, at the cost of area and slew.
 
 Hold against a plain transmission gate
 --------------------------------------
@@ -456,27 +555,27 @@ deck drives the core, with the source at 0 V in hold. Row
      - Plain gate, nominal
    * - tt
      - 1.62 / 1.98 V
-     - 0.0026 / 0.0027 mV
-     - 0.040 / 0.032 mV
+     - 0.0015 / 0.00071 mV
+     - 0.034 / 0.028 mV
      - 69.5 / 67.4 mV
    * - ss
      - 1.62 / 1.98 V
-     - 0.0017 / 0.0019 mV
-     - 0.030 / 0.029 mV
+     - 0.0018 / 0.0018 mV
+     - 0.026 / 0.025 mV
      - 15.3 / 14.9 mV
    * - ff
      - 1.62 / 1.98 V
-     - 0.0091 / 0.0042 mV
-     - 0.132 / 0.035 mV
+     - 0.0064 / 0.00097 mV
+     - 0.110 / 0.031 mV
      - 289 / 279 mV
    * - fs
      - 1.62 / 1.98 V
-     - 0.019 / 0.0057 mV
-     - 0.321 / 0.035 mV
+     - 0.030 / 0.0018 mV
+     - 0.279 / 0.031 mV
      - 111 / 16.3 mV
 
-OLOSH's nominal column is the model bench's transistor run, its worst
-column row ``droop``, both on the extracted core. The plain gate loses its level through
+OLOSH's nominal column is the model bench's transistor run (``make
+records``), its worst column row ``droop``, both on the extracted core. The plain gate loses its level through
 the subthreshold current of both devices with 1.2 V across them, while Mp
 sees only the buffer's offset.
 
@@ -497,8 +596,9 @@ least squares over ±10 mV), hold_cap for C_HOLD, hold_error for V_OFFSET,
 gate_timing for V_PEDESTAL, tie_drop for the drop of the tie gate when the
 input gate leaks into a collapsed source, and acquisition for TAU_SAMPLE (the
 slower step's first moment). It then runs the model and the 10 ms transistor
-droop deck. Figures at 125 C, nominal devices, from the model rows of
-``signoff run signoff/olosh.toml`` on the extracted core:
+droop deck. Figures at 125 C, nominal devices, from the model bench runs
+that ``make records`` makes (``signoff sim signoff/olosh.toml model
+--corner C --at vdd=V``) on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -515,88 +615,90 @@ droop deck. Figures at 125 C, nominal devices, from the model rows of
    * - tt, 1.62 V
      - 19.8
      - 10.51
-     - 0.131
-     - 0.0026
+     - -0.067
+     - 0.00265
      - 0.533
-     - 1.69
-     - 2.42 / 2.65
-     - 0.005
+     - 3.45
+     - -1.31 / -1.52
+     - 0.00415
    * - tt, 1.98 V
      - 16.7
      - 10.51
-     - 0.154
+     - -0.041
      - 0.001
      - 0.530
-     - 1.53
-     - 2.43 / 2.70
-     - 0.005
+     - 3.26
+     - -0.67 / -0.71
+     - 0.000934
    * - ss, 1.62 V
      - 17.0
      - 11.78
-     - 0.106
-     - 0.00072
+     - -0.064
+     - 0.000717
      - 0.401
-     - 2.24
-     - 1.52 / 1.68
-     - 0.003
+     - 4.30
+     - -0.93 / -1.83
+     - 0.018
    * - ss, 1.98 V
      - 16.7
      - 11.78
-     - 0.122
-     - 0.00052
+     - -0.040
+     - 0.000519
      - 0.401
-     - 1.96
-     - 1.72 / 1.91
-     - 0.004
+     - 4.00
+     - -0.58 / -1.75
+     - 0.0236
    * - ff, 1.62 V
      - 53.0
      - 9.31
-     - 0.175
-     - 0.020
+     - -0.086
+     - 0.0204
      - 0.690
-     - 1.31
-     - 8.81 / 9.07
-     - 0.005
+     - 2.78
+     - -6.06 / -6.38
+     - 0.0064
    * - ff, 1.98 V
      - 16.7
      - 9.31
-     - 0.212
-     - 0.0023
+     - -0.054
+     - 0.00233
      - 0.685
-     - 1.22
-     - 3.77 / 4.21
-     - 0.009
+     - 2.66
+     - -1.01 / -0.97
+     - 0.000806
    * - fs, 1.62 V
      - 123.2
      - 9.31
-     - 0.219
-     - 0.077
+     - -0.141
+     - 0.0771
      - 0.732
-     - 1.42
-     - 18.78 / 18.77
-     - 0.0002
+     - 2.86
+     - -28.86 / -29.94
+     - 0.0216
    * - fs, 1.98 V
      - 16.8
      - 9.31
-     - 0.284
-     - 0.00044
+     - -0.088
+     - 0.000441
      - 0.734
-     - 1.27
-     - 5.11 / 5.72
-     - 0.012
+     - 2.71
+     - -1.59 / -1.76
+     - 0.00325
 
 Nominal droops are a few microvolts, so the row's 50 uV floor makes its
-agreement easy. The model is within 11 % of the transistors at every corner
-all the same. With the ten mismatch samples at fs_hot, 1.62 V (``signoff
-sim signoff/olosh.toml model --corner fs_hot --at vdd=1.62 --samples 10``,
-run by ``make records``) the agreement is 0.01 to 0.95: the model is 11 %
-high on sample 2 (0.236 against 0.212 mV) and 24 % low on samples 5
-(-0.245 against -0.321 mV) and 7 (0.157 against 0.205 mV). The model row
-judges nominal devices only, so it does not show this, and its cause is not
-found (notes, Open points). The model's held error at
-vin 1.2 V is 0.51 to 1.02 mV. Fault pair_width_model, one pair device at
-about a sixth of its width, moves it to -102 to -131 mV, which the project
-row catches.
+agreement easy. At the full current the model was within 11 % of the
+transistors at every corner; at a fifth it is within 14 % except at
+ss_cold, where both droops are under 2 uV and the model gives half the
+transistors' (0.93 against 1.83 uV at 1.62 V). With the ten mismatch
+samples at fs_hot, 1.62 V (``signoff sim signoff/olosh.toml model --corner
+fs_hot --at vdd=1.62 --samples 10``, run by ``make records``) the agreement
+is 0.05 to 0.71, within the row's 25 % on every sample: the model is 18 %
+low on sample 5 (-0.230 against -0.279 mV) and 22 % high on sample 9
+(-0.199 against -0.163 mV). At the full current it was 0.01 to 0.95 with the
+other draws. The model row judges nominal devices only. The model's held
+error at vin 1.2 V is 0.34 to 0.65 mV. Fault pair_width_model, one pair
+device at about a sixth of its width, moves it to -79 to -105 mV, which the
+project row catches.
 
 Curves
 ------
@@ -628,7 +730,14 @@ netlist named on the plot.
 
 .. figure:: plot_startup.png
 
-   Bias branch current over the 100 us supply ramp (extracted bias).
+   Bias output current over the 100 us supply ramp (extracted bias).
+
+.. figure:: plot_bias_temp.png
+
+   Bias output current into NBIAS, twice one core branch, from -40 to 125 C
+   at tt, 1.8 V, and at each corner (extracted bias): 89 nA at -40 C,
+   108 nA at 27 C and 134 nA at 125 C at tt, 76 to 158 nA over the corners,
+   11 to 16 % above the dashed 2·n·phiT·ln(K)/R estimate with n = 1.29.
 
 .. figure:: plot_refresh.png
 
@@ -663,9 +772,11 @@ Layout
 .. figure:: layout_olosh_bias.png
 
    olosh_bias: the NMOS array common-centroid, xn1 at its centre with the
-   sense copy beside it, dummy rows and row-end dummies; six res_high_po
-   units side by side, the outer two dummies; the PMOS mirror interdigitated
-   in a column at the left; the start-up chain apart under the VDD rail.
+   sense copy beside it, dummy rows and row-end dummies; twenty-two
+   res_high_po units side by side, the outer two dummies; the PMOS mirror
+   interdigitated in a column at the left; the start-up chain apart under
+   the VDD rail, its latch below it, and the latch's leaker in a well of its
+   own on q.
 
 .. figure:: layout_olosh_core.png
 
@@ -694,6 +805,8 @@ Limitations
 - The extraction is capacitance only; wire resistance is not extracted.
 - The sequencer's GDS from the flow was not checked by Magic or KLayout DRC,
   and the sequencer is not placed beside the core.
-- Noise is not characterised.
+- Noise is a .noise estimate in hold, not a periodic analysis, and it and
+  the supply rejection at 100 kHz miss their stretch rows at a fifth of the
+  current (Supply rejection and noise).
 - Refresh records ran only with 125 C parameters. Longer intervals at lower
   temperatures were not recorded.

@@ -11,28 +11,28 @@
      - fs_hot
    * - droop
      - at most 2.0 mV
-     - 0.03223
-     - 0.02536
-     - 0.0995
-     - 0.2548
+     - 0.0336
+     - 0.02609
+     - 0.1104
+     - 0.2793
    * - droop_stretch
      - at most 0.5 mV, stretch
-     - 0.03223
-     - 0.02536
-     - 0.0995
-     - 0.2548
+     - 0.0336
+     - 0.02609
+     - 0.1104
+     - 0.2793
    * - hold_error
      - within ±12 mV
-     - 1.961
-     - 1.879
-     - 2.185
-     - 2.143
+     - 1.471
+     - -1.371
+     - 1.718
+     - 1.702
    * - acquisition
      - at most 0.5 mV
-     - 3.075e-06
-     - 5.37e-05
-     - 3.095e-06
-     - 2.43e-07
+     - 3.088e-06
+     - 5.367e-05
+     - 3.065e-06
+     - 2.36e-07
    * - phase_margin
      - at least 50 deg
      - 92.41
@@ -42,7 +42,7 @@
    * - startup
      - at most 200 us
      - 103.5
-     - 105.4
+     - 106
      - 102.4
      - 102.3
    * - supply_current
@@ -65,10 +65,10 @@
      - 0.572
    * - model_droop
      - at most 1.0
-     - 0.007674
-     - 0.03515
-     - 0.006442
-     - 0.02152
+     - 0.00415
+     - 0.02359
+     - 0.006395
+     - 0.02163
    * - logic_bench
      - at most 0
      - 0
@@ -125,16 +125,16 @@
      - 4.892
    * - dead_start
      - at most 200 us
-     - 6.708
-     - 12.17
-     - 46.05
-     - 40.4
+     - 3.126
+     - 9.945
+     - 5.034
+     - 3.897
    * - startup_chain
      - at most 0.1
      - 5.961e-05
      - 6.624e-05
-     - 0.0001593
-     - 0.0001313
+     - 0.0001585
+     - 0.0001371
    * - lead_current
      - at most 100 nA
      - 1.983
@@ -157,8 +157,8 @@
      - at most 3 uA
      - 1.43
      - 1.01
-     - 2.305
-     - 2.24
+     - 2.307
+     - 2.244
    * - plain_gate_droop
      - at most 2.0 mV, stretch
      - 69.48 (missed)
@@ -174,7 +174,7 @@
    * - psrr_step
      - at most 100 uV, stretch
      - 5.351
-     - 5.084
+     - 5.085
      - 6.237
      - 8.763
    * - psrr_dc
@@ -185,16 +185,16 @@
      - 59.16
    * - psrr_clock
      - at least 20 dB, stretch
-     - 6.212 (missed)
-     - 5.665 (missed)
-     - 6.771 (missed)
-     - 6.448 (missed)
+     - 6.224 (missed)
+     - 5.676 (missed)
+     - 6.783 (missed)
+     - 6.465 (missed)
    * - noise_out
      - at most 50 uV, stretch
-     - 64.6 (missed)
-     - 60.32 (missed)
-     - 69.04 (missed)
-     - 70.58 (missed)
+     - 64.65 (missed)
+     - 60.38 (missed)
+     - 69.09 (missed)
+     - 70.63 (missed)
    * - noise_ktc
      - at most 50 uV, stretch
      - 19.86

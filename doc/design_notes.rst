@@ -414,30 +414,149 @@ agreement figure of 0.30 and 0.27 against the row's 1. Note that the drop
 lowers the droop when the offset is positive and adds to it when the offset
 is negative.
 
+One fifth of the current
+------------------------
+
+Every branch now runs at a fifth of its first current: two bias branches of
+0.05 uA, 0.1 uA out of the bias into NBIAS, a 0.2 uA tail and a 1.0 uA
+second stage at tt. The supply row went from 7.16 to 1.43 uA at tt.
+
+Bias. Twenty res_high_po units of w 0.35 l 72 (about 1.45 MOhm at tt) in
+place of four set the branch; K, the NMOS array and the PMOS mirror are
+unchanged. The start-up took six attempts, all simulated on the schematic
+with ``signoff sim signoff/olosh_bias.toml startup --corner C --schematic``
+(some with a scratch copy of the bench, not kept):
+
+1. The old chain of eight W 0.42 L 15 pfets with gates on na now carries
+   0.49, 0.09, 0.97 and 0.31 of a branch at tt, ss_cold, ff_hot and fs_hot.
+   The core is five times weaker and na sits lower, so the chain is as
+   strong as a whole branch at ff_hot.
+2. The chain fed from pb instead of VDD carries 0.07 of a branch at ff_hot,
+   but its current leaves through xp2 and is copied into the output, 16 %
+   high at ff_hot, outside the bench's started window.
+3. A diode level shift in the xn1 branch, gating the chain, left the ss_cold
+   ramp dead for 0.3 to 1.3 ms.
+4. A chain of 96 devices (1,440 um of channel) meets the ratio (0.045,
+   0.016, 0.074, 0.022), but its 5.1 pF of gate on na stretches the ramp
+   start to 252, 119, 256 and 201 us.
+5. The same chain gated from a small copy of na starts dead copies in 3 to
+   5 us, but the ramp couples the copy's node up and ss_cold never starts.
+6. A latch: xp5 in series with the old eight-device chain, cut off by q once
+   xp6, a small copy of xp2, charges q; xn6 holds q low while st is high.
+   The start-up then draws only leakage. Without a capacitor on q the ss_cold
+   ramp started at 257 us, because xp6's well junction coupled q up with the
+   supply and set the latch before the core ran. A 130 fF MOS capacitor on q
+   (xc1) fixed it (116.6 us).
+
+The latch then had a second DC solution with the core dead: q at VDD, the
+chain cut off, and the core left to start on its own leakage. At the four
+corners the bench found the other solution, but at ff 45 C the dead copy
+did not start in 500 us, and at fs 65 C it took 279 us. An nfet leaker on q
+(W 10 L 0.5) fixed ff but not fs, where the lvt xp6 leaks 1.9 nA with pb at
+VDD and the nfet 85 pA. The leaker is now xp7, an lvt pfet like xp6, off,
+with source, gate and well on q, and three times xp6's W/L, so it leaks about
+three times what xp6 leaks from a dead core at every corner and temperature.
+With a nodeset that starts the solver at the latched state, every dead copy
+still resolved to st high at tt, ss_cold, ff_hot and fs_hot at -40, 25, 45,
+65, 85, 105 and 125 C, and started in 2.6 to 10.3 us. Running, xp7 leaks
+4.05 nA at fs_hot and 1.8 nA at ff_hot (0.05 and 0.02 of a branch) against
+xp6's copy, which holds q within 30 mV of VDD there; at tt it leaks 1 pA.
+
+Row startup_chain reads the chain's current as a fraction of a branch from
+the sense copy's drain: xn4 copies xn1 in weak inversion, so at a drain
+voltage V it sinks 1 - exp(-V/phiT) of a branch. It is 1.6e-4 at worst
+(ff_hot, extracted), the chain cut off; the latch's leakage above is not in
+that figure.
+
+The crossing ff_high_cold (ff, 1.98 V, -40 C) printed no startup figure in
+the first crossings run: the bias started at 1.32 times the bench's estimate
+2·n·phiT·ln(K)/R, outside its 30 % window. The estimate took n = 1.2 from
+the first design. At 0.05 uA a branch, n fitted from the core's own resistor
+drop is 1.25 to 1.33 over the corners and crossings, so the bench now takes
+1.29; the window is unchanged.
+
+Buffer. The pair, the load, the sinks and Cc keep their sizes. Rz rises five
+times to res_high_po l 450 (about 425 kOhm), drawn as fifteen folded legs,
+and the second stage xm6 becomes two W 3.5 L 2 fingers. Failures met:
+
+- Fifteen legs of l 31.8 failed lvs (L 474.66 against 450): fifteen legs
+  lose 2.34 um at their bends in all, not the 3.9 um that three legs lost.
+  Legs of l 30.156 read L 450 in lvs and 451.2 in the extraction.
+- xm6 at the load's current density as one W 7 L 1.5 device nulled the
+  schematic's offset to 0.01 to 0.21 mV, but the drawn fingers gave 0.12 to
+  0.83 mV (fs_hot, 0.9 V). The schematic's W 7 falls in the kit's model bin
+  for W of 7 um and more, the drawn W 3.5 fingers in the load's. A sweep of
+  two W 3.5 fingers (nominal offset at 0.9 V, tt/ss_cold/ff_hot/fs_hot, mV)
+  gave 0.21/0.15/0.68/1.53 at L 1.3, 0.12/0.08/0.40/0.82 at L 1.5,
+  -0.005/0.003/-0.004/-0.034 at L 2.0 and -0.26/-0.21/-0.51/-0.89 at L 3.0.
+  L 2.0 is kept: -0.093 to +0.003 mV on the extraction at every corner.
+- With the new Rz and the old 0.5 uA bias the zero sits well below the
+  crossing, and the margin was 54.1 to 58.5 deg. Buffer and bias must change
+  together.
+
+The load moves toward weak inversion as the design review's R25 said: its
+gm/Id rose from 8.4 to 13.7 /V and its gm from 0.38 to 0.56 of the pair's,
+and the offset sigma over 40 schematic samples at tt from 1.02 to 1.21 mV.
+We accept the rise. Keeping the load's inversion level at the same area
+needs about W 1.6 L 33, beyond the kit's pfet_01v8_lvt models (L up to
+20.2 um), so it would take stacked units, with a lower mirror pole. Every
+row that the offset sets keeps its margin: droop's worst is now 0.279 mV
+(fs_hot) and held error's 1.72 mV (ff_hot), extracted core, ten samples.
+
+Supply rejection and noise benches. benches/psrr.sp and benches/noise.sp
+hold the core in hold at 1.2 V. Two failures met while writing them:
+
+- HOLD has no DC path in hold, so the ac and noise analyses need a bench
+  resistor to set it. At 1 POhm, HOLD sat at 0.42 V, because the buffer's
+  offset across Mp's leakage and the junctions' gmin outweighed 1e-15 S.
+  At 100 GOhm (corner 0.16 Hz with 10 pF) it sits at the input, and each
+  bench prints no figure unless HOLD is within 10 mV of it.
+- meas rounds to about seven digits, so the step response read as the
+  difference of two 1.2 V readings came out in whole microvolts. The deck
+  subtracts the two cores' waveforms first.
+
+At a fifth of the current the output noise from 1 Hz to 100 kHz rose from
+32 to 38 uV rms to 60 to 71 uV rms, over the stretch row's 50 uV, and the
+rejection at 100 kHz fell from 11.8 to 15.6 dB to 5.7 to 6.8 dB, under the
+stretch row's 20 dB. The buffer's unity-gain frequency fell from 361 to
+486 kHz to 96 to 148 kHz over the corners (loop bench, vin 1.05 V), so its
+whole white-noise band (now about 180 nV/rtHz at tt) lies inside the
+integration band, and the loop has no
+gain left at 100 kHz to reject the supply. Both rows are stretch rows and
+stay printed as missed. More Cc would lower the noise (its integral scales
+as kT/Cc) at the cost of area and slew.
+
 Open points
 -----------
 
-- Buffer slew at ss_cold is 0.14 V/us, with 0.69 uA of PTAT tail there,
-  against the plan's 0.17 V/us. The acquisition row still settles within
-  about 10 us.
+- At a fifth of the current the buffer's tail is about 0.135 uA at ss_cold
+  (schematic), so the 0.3 V step of the acquisition row slews for several
+  microseconds; the row still settles to 5.4e-5 mV by 50 us.
 - Fault startup_dead (the injector's gate on VSS) is caught by row
   dead_start at tt and ss_cold, where the dead bias never starts. At ff_hot
-  and fs_hot leakage starts it within the row's 200 us, so a start-up that
-  fails only hot would pass.
-- The supply current is above 10 uA at two of the crossings (notes, Crossings),
-  which the specification's typical-only row does not judge.
+  and fs_hot leakage starts it within the row's 200 us (81 and 53 us), so a
+  start-up that fails only hot would pass.
+- The start-up latch's own leaker (xp7) draws up to 4.05 nA at fs_hot once
+  the core runs (schematic), 0.05 of a branch. Row startup_chain reads only
+  the chain, so it does not show this.
+- Supply rejection at 100 kHz (5.7 to 6.8 dB) and output noise from 1 Hz to
+  100 kHz (60 to 71 uV rms) miss their stretch rows at a fifth of the
+  current (One fifth of the current).
+- The core's top right, about 60 by 60 um, is empty since the bias grew to
+  55.2 um wide; the floorplan was not redone.
 - The refresh records (``make records``) with fs_hot's 125 C parameters and
   the droop row's ten mismatch samples meet ±12 mV at interval 11 (worst
-  10.15 mV) and miss it at interval 12 (17.9 mV) and at 15 (129.6 mV),
-  rerun on the extracted core. The datasheet limits the hold to interval 11
-  at 125 C. The sequencer accepts
-  every value, and no row judges holds longer than 10 ms.
+  -8.38 mV) and miss it at interval 12 (-15.9 mV) and at 15 (-121.5 mV),
+  rerun at a fifth of the current. With nominal devices fs_hot at 1.62 V
+  misses at interval 15 (-14.5 mV). The datasheet limits the hold to
+  interval 11 at 125 C. The sequencer accepts every value, and no row
+  judges holds longer than 10 ms.
 - The model row is met easily at nominal devices, where every droop is a
-  few microvolts and under the row's 50 uV floor. Its relative error is
-  within 11 % at every corner. With mismatch it is not: on the extracted
-  core the model bench's ten samples at fs_hot, 1.62 V give agreements of
-  0.01 to 0.95, the model 24 % low on samples 5 and 7 and 11 % high on
-  sample 2. Those samples' tie drops (0.04 to 0.08 mV) and fitted G (121 to
-  133 pS) do not explain it; the cause is not found. The records rest on
-  the model, so interval 11's margin at 125 C is thinner than its 10.15 mV
-  suggests (datasheet, Refresh).
+  few microvolts and under the row's 50 uV floor; there the model is within
+  14 % of the transistors except at ss_cold, where it gives half of under
+  2 uV. On the ten samples at fs_hot, 1.62 V the agreement is 0.05 to 0.71,
+  the model 18 % low on sample 5 and 22 % high on sample 9. At the full
+  current it was 0.01 to 0.95 with other draws, 24 % low on two samples;
+  the cause of the spread is not found. The records rest on the model, so
+  interval 11's margin at 125 C is thinner than its -8.38 mV suggests
+  (datasheet, Refresh).
