@@ -147,6 +147,12 @@
      - 0.361
      - 0.631
      - 0.646
+   * - phase_margin_project
+     - at least 60 deg
+     - 92.41
+     - 97.91
+     - 87.32
+     - 85.44
    * - supply_fifth
      - at most 1.5 uA
      - 1.43

@@ -16,7 +16,9 @@ only), at the four locked corners, unless another command is named. Findings
 R1 to R21 were first answered on a core whose input gate and bias were
 schematics with estimated wire loads; their figures below are from the drawn
 core. A fourth round read the signed-off specification and found R22, and a
-reading of the plan's later steps found R23 to R26, which are not run yet.
+reading of the plan's later steps found R23 to R26. R25 is answered at a
+fifth of the current; R23, R24 and R26 belong to the trimmed mode, not built
+yet.
 Where a test is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -274,10 +276,13 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - At one fifth of the current the load nears weak inversion and the
        buffer's offset sigma rises from about 0.67 to 0.80 mV.
      - moderate
-     - The plan states the rise; the load may keep its inversion level with
-       a smaller W/L at the same area.
-     - Not yet run: the plan's Step 5, one fifth of the current (buffer
-       offset row and droop at fs_hot).
+     - The rise is accepted: the load's gm/Id went from 8.4 to 13.7 /V and
+       the offset sigma from 1.02 to 1.21 mV (40 schematic samples at tt).
+       Keeping the load's inversion at the same area needs about W 1.6
+       L 33, beyond the kit's pfet_01v8_lvt models (L up to 20.2 um).
+     - Rows ``offset`` of signoff/olosh_buffer.toml (worst +1.54 mV,
+       ff_hot, vin 0.9 V) and ``droop`` (worst 0.279 mV, fs_hot, 1.62 V),
+       at a fifth of the current.
    * - R26
      - A 0.25 mV trim step can't hold interval 15 at 125 C.
      - minor

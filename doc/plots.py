@@ -227,7 +227,7 @@ def plot_startup(runs, doc):
     axis.axvspan(0, 100, color="0.93", zorder=0, label="supply ramp")
     axis.set_xlim(-10, 300)
     axis.set_xlabel("time from ramp start (us)")
-    axis.set_ylabel("bias branch current (uA)")
+    axis.set_ylabel("NBIAS output current (uA)")
     axis.set_title("olosh_bias start-up, dashed at n phiT ln(K)/R times the mirror gain")
     small(axis)
     axis.legend(fontsize=7)

@@ -92,6 +92,7 @@ only.
 | Start-up chain's current over a branch | at most 0.1 | – → 5.961e-05 | – → 6.624e-05 | – → 0.0001585 | – → 0.0001371 |
 | Source current into IN in the lead, nA | at most 100 | 1.983 → 1.983 | 1.989 → 1.989 | 3.931 → 3.931 | 2.007 → 2.007 |
 | Model's held error at vin 1.2 V, mV | within ±12 | 0.684 → 0.489 | 0.523 → 0.361 | 0.897 → 0.631 | 1.018 → 0.646 |
+| Buffer phase margin, project, deg | at least 60 | – → 92.41 | – → 97.91 | – → 87.32 | – → 85.44 |
 | Supply current at tt, project, uA | at most 1.5 | – → 1.43 |  |  |  |
 | Supply current, every corner, uA | at most 3 | 7.16 → 1.43 | 5.11 → 1.01 | 10.57 → 2.307 | 10.54 → 2.244 |
 | Plain gate droop, printed only, mV | none | 69.48 → 69.48 | 15.28 → 15.28 | 289.2 → 289.2 | 111.2 → 111.2 |
