@@ -227,8 +227,8 @@ def plot_startup(runs, doc):
     axis.axvspan(0, 100, color="0.93", zorder=0, label="supply ramp")
     axis.set_xlim(-10, 300)
     axis.set_xlabel("time from ramp start (us)")
-    axis.set_ylabel("NBIAS output current (uA)")
-    axis.set_title("olosh_bias start-up, dashed at n phiT ln(K)/R times the mirror gain")
+    axis.set_ylabel("bias cell supply current (uA)")
+    axis.set_title("olosh_bias start-up, dashed at four times n phiT ln(K)/R")
     small(axis)
     axis.legend(fontsize=7)
     finish(fig, doc / "plot_startup.png", ["startup"], folders,
@@ -237,7 +237,7 @@ def plot_startup(runs, doc):
 
 # BIAS AGAINST TEMPERATURE
 def bias_point(folder):
-    """Settled output current (uA), n phiT ln(K)/R times the mirror gain (uA)
+    """Settled supply current of the cell (uA), four times n phiT ln(K)/R (uA)
     and temperature (C) of one startup run."""
     _, (ramp, _, expected, _, _, kelvin) = wrdata.read(folder / "startup.txt", 6)
     return ramp[-1] * 1e6, expected[0] * 1e6, kelvin[-1] - 273.15
@@ -252,7 +252,7 @@ def plot_bias_temp(runs, doc):
     current, expected, temp = (np.array(column) for column in zip(*points))
     fig, axis = figure()
     axis.plot(temp, current, "o-", color=COLORS["tt"], linewidth=1.2, label="tt, 1.8 V")
-    axis.plot(temp, expected, "--", color=COLORS["tt"], linewidth=0.8, label="tt, n phiT ln(K)/R times 2")
+    axis.plot(temp, expected, "--", color=COLORS["tt"], linewidth=0.8, label="tt, four times n phiT ln(K)/R")
     corner_folders = []
     for corner in CORNERS:
         folder = run_folder(runs, "startup", corner)
@@ -260,9 +260,9 @@ def plot_bias_temp(runs, doc):
         value, _, celsius = bias_point(folder)
         axis.plot([celsius], [value], "s", color=COLORS[corner], label=f"{corner}, {value * 1e3:.0f} nA")
     axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("NBIAS output current (uA)")
+    axis.set_ylabel("bias cell supply current (uA)")
     axis.set_ylim(bottom=0)
-    axis.set_title("olosh_bias output current, twice one core branch")
+    axis.set_title("olosh_bias supply current, four times one core branch")
     small(axis)
     axis.legend(fontsize=7)
     finish(fig, doc / "plot_bias_temp.png", ["startup"], folders + corner_folders,

@@ -44,7 +44,7 @@ def started_time(time, current, expected):
     """Settling time of a bias whose final current lies within the start window."""
     final = current[-1]
     if final < -(1 - START_WINDOW) * expected:
-        raise MeasurementError(f"final current {final:.3e} A is negative: sense of vmeas reversed")
+        raise MeasurementError(f"final current {final:.3e} A is negative: sense of the measuring source reversed")
     if abs(final / expected - 1) > START_WINDOW:
         return None
     return settle_time(time, current)
