@@ -19,7 +19,7 @@ types out the table below from the run's values.
 
 The table is from a run on the flat extraction of the whole drawn core at
 a fifth of the first design's current, as the whole-circuit rows see it.
-Its rows took 180 s on 3 of 8 cores. Earlier runs at the full current (the
+Its rows took 249 s on 2 of 8 cores. Earlier runs at the full current (the
 core drawn, or the input gate and bias as schematics with wire loads, or the
 schematics alone) also met every row.
 
@@ -32,7 +32,10 @@ res_high_po, so it is highest hot with low resistance.
 
 The first run at a fifth of the current printed no start-up figure at ff,
 1.98 V, -40 C: the bias started, but at 1.32 times the bench's estimate,
-outside its 30 % window (notes, One fifth of the current).
+outside its 30 % window (notes, One fifth of the current). The bench now
+reads the bias cell's own supply current, and the start-up rows at the
+crossings are 102.7 to 124.2 us from the ramp and 5.9 to 25.8 us from the
+zero-current state.
 
 .. include:: crossings_table.rst
 

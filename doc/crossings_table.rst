@@ -65,28 +65,28 @@
      - 97.57
    * - startup
      - at most 200 us
-     - 105.1
-     - 103.2
-     - 104.6
-     - 103.2
-     - 103.6
-     - 102.5
-     - 102.4
+     - 105.9
      - 103.4
-     - 103
-     - 103.9
+     - 124.2
+     - 113.9
+     - 104.2
+     - 103.2
+     - 102.7
+     - 103.7
+     - 103.1
+     - 106.4
    * - dead_start
      - at most 200 us
-     - 6.15
-     - 3.968
-     - 2.47
-     - 3.79
-     - 6.571
-     - 3.322
-     - 4.028
-     - 5.331
-     - 4.702
-     - 2.919
+     - 11.52
+     - 14.25
+     - 25.77
+     - 19.65
+     - 15.07
+     - 11.74
+     - 5.869
+     - 7.557
+     - 11.31
+     - 14.45
    * - startup_chain
      - at most 0.1
      - 4.201e-05

@@ -69,7 +69,7 @@ Summary
      - extracted
    * - Bias start-up from a 100 us supply ramp
      - at most 200 us
-     - 106.0 us
+     - 134.5 us
      - ss_cold
      - extracted (bias)
    * - Supply current over a refresh, 1.8 V, 27 C
@@ -297,10 +297,12 @@ chain or sequencer power rows yet).
 Every locked and project row is met at every corner in both. At a fifth of
 the current the supply fell from 7.16 to 1.43 uA at tt. The phase margin
 rose (64.5 to 85.4 deg at worst) with the unity-gain frequency down from
-361 to 486 kHz to 96 to 148 kHz, the bias settles from the ramp a few
-microseconds later (106.0 us at worst), and the dead copy starts in 3.1 to
-9.9 us, from 1.2 to 3.7 us. Droop's worst fell from 0.321 to 0.279 mV and
-held error's from 2.40 to 1.72 mV. Those two are set by the buffer's
+361 to 486 kHz to 96 to 148 kHz, the bias settles from the ramp
+later (134.5 us at worst, at ss_cold, where the start-up chain carries a
+few nA until the latch has set), and the dead copy settles in 7.0 to
+22.1 us, from 1.2 to 3.7 us. Both are now read at the bias cell's own
+supply rather than through a unit mirror of NBIAS (design review, R27).
+Droop's worst fell from 0.321 to 0.279 mV and held error's from 2.40 to 1.72 mV. Those two are set by the buffer's
 offset on the ten mismatch samples, and the redrawn bias and buffer changed
 the flat extraction's device order, which the kit's mismatch draws follow,
 so these are ten other draws; over 40 schematic samples at tt the buffer's
@@ -383,7 +385,7 @@ extraction at the four corners):
    * - signoff/olosh_bias.toml
      - bias released from zero current
      - at most 200 us
-     - 9.94 us, ss_cold
+     - 22.1 us, ss_cold
    * - signoff/olosh_bias.toml
      - start-up chain's current over one branch, running
      - at most 0.1
@@ -730,14 +732,17 @@ netlist named on the plot.
 
 .. figure:: plot_startup.png
 
-   Bias output current over the 100 us supply ramp (extracted bias).
+   The bias cell's own supply current over the 100 us supply ramp
+   (extracted bias). At ss_cold the start-up chain carries a few nA until
+   the latch's capacitor has charged, 134 us from the ramp's start.
 
 .. figure:: plot_bias_temp.png
 
-   Bias output current into NBIAS, twice one core branch, from -40 to 125 C
-   at tt, 1.8 V, and at each corner (extracted bias): 89 nA at -40 C,
-   108 nA at 27 C and 134 nA at 125 C at tt, 76 to 158 nA over the corners,
-   11 to 16 % above the dashed 2·n·phiT·ln(K)/R estimate with n = 1.29.
+   The bias cell's supply current, four times one core branch, from -40 to
+   125 C at tt, 1.8 V, and at each corner (extracted bias): 159 nA at
+   -40 C, 197 nA at 27 C and 249 nA at 125 C at tt, 139 to 301 nA over the
+   corners, 0 to 8 % above the dashed 4·n·phiT·ln(K)/R estimate with
+   n = 1.29.
 
 .. figure:: plot_refresh.png
 

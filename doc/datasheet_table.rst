@@ -41,10 +41,10 @@
      - 85.44
    * - startup
      - at most 200 us
-     - 103.5
-     - 106
-     - 102.4
-     - 102.3
+     - 103.9
+     - 134.5
+     - 102.5
+     - 102.7
    * - supply_current
      - at most 10 uA
      - 1.43
@@ -125,10 +125,10 @@
      - 4.892
    * - dead_start
      - at most 200 us
-     - 3.126
-     - 9.945
-     - 5.034
-     - 3.897
+     - 12.96
+     - 22.1
+     - 7.324
+     - 6.988
    * - startup_chain
      - at most 0.1
      - 5.961e-05

@@ -468,6 +468,26 @@ voltage V it sinks 1 - exp(-V/phiT) of a branch. It is 1.6e-4 at worst
 (ff_hot, extracted), the chain cut off; the latch's leakage above is not in
 that figure.
 
+A review of the design at a fifth of the current (design review, R27 and
+R28) ran the startup bench with ten mismatch samples. Read through one
+W 1 L 4 unit mirror of NBIAS, as the bench then did, the started bias lay
+up to 1.33 times the estimate at tt, ss_cold and ff_hot and 1.47 times at
+ff, 1.98 V, -40 C, outside the 30 % window, so no startup figure was
+printed. The unit mirrors are now in weak inversion and spread about 10 %
+a sample; the core itself spreads much less. The bench now reads the
+cell's own supply current through a 0 V source at its VDD pin, four
+branches through the PMOS mirror: 0.93 to 1.14 of the estimate over the
+four corners with ten samples and 1.01 to 1.18 at ff, 1.98 V, -40 C
+(``signoff sim``, extracted). The buffer's tail and sinks keep the units'
+spread; no row misses with it.
+
+The same review forced the latch set on a dead core (q at VDD, st at 0) on
+a steady supply. It restarts only by leakage through xp5, st and xn6:
+2.6 to 3.2 ms at tt and ss at -40 and 27 C, and not within 2 ms at some
+cold points (schematic). That state is not a DC solution at any corner
+from -40 to 125 C, and no supply dip, step or ramp tried left the latch set
+with the core dead, so it is written down and not mended.
+
 The crossing ff_high_cold (ff, 1.98 V, -40 C) printed no startup figure in
 the first crossings run: the bias started at 1.32 times the bench's estimate
 2·n·phiT·ln(K)/R, outside its 30 % window. The estimate took n = 1.2 from
@@ -534,7 +554,7 @@ Open points
   microseconds; the row still settles to 5.4e-5 mV by 50 us.
 - Fault startup_dead (the injector's gate on VSS) is caught by row
   dead_start at tt and ss_cold, where the dead bias never starts. At ff_hot
-  and fs_hot leakage starts it within the row's 200 us (81 and 53 us), so a
+  and fs_hot leakage starts it within the row's 200 us (84 and 57 us), so a
   start-up that fails only hot would pass.
 - The start-up latch's own leaker (xp7) draws up to 4.05 nA at fs_hot once
   the core runs (schematic), 0.05 of a branch. Row startup_chain reads only

@@ -18,7 +18,9 @@ schematics with estimated wire loads; their figures below are from the drawn
 core. A fourth round read the signed-off specification and found R22, and a
 reading of the plan's later steps found R23 to R26. R25 is answered at a
 fifth of the current; R23, R24 and R26 belong to the trimmed mode, not built
-yet.
+yet. A fifth round ran the design at a fifth of the current (start-up with
+mismatch, supply dips, steps and ramps, the latch forced set, the loop over
+96 points of corner, temperature, supply and input) and found R27 and R28.
 Where a test is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -41,14 +43,13 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
    * - R2
      - A bias stuck at zero current meets "NBIAS within 2 %" from t = 0.
      - serious
-     - startup_us counts until the branch current stays within 2 % of its
-       started value, which must lie within 30 % of nφT·lnK/R (it lies at
-       1.18 to 1.21 times). The current is read through a 0 V source in a
-       unit mirror of NBIAS, twice the core branch, because the cell has no
-       0 V source of its own.
-     - Row ``startup`` (worst 100.2 us, ss_cold, extracted). A supply ramp starts even a
+     - startup_us counts until the current stays within 2 % of its started
+       value, which must lie within 30 % of the bench's nφT·lnK/R estimate.
+       The current is the cell's own supply current, four branches, read
+       through a 0 V source at its VDD pin (R27).
+     - Row ``startup`` (worst 134.5 us, ss_cold, extracted). A supply ramp starts even a
        bias with a dead start-up, so row ``dead_start`` releases a second
-       bias from zero current (worst 3.72 us, extracted). Fault ``startup_dead`` fails it
+       bias from zero current (worst 22.1 us, ss_cold, extracted). Fault ``startup_dead`` fails it
        at tt and ss_cold (see R16).
    * - R3
      - One 2 um drain finger leaks 0.67 pA at 10 mV against a 0.3 pA line,
@@ -290,3 +291,30 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        0.12 to 0.2 mV.
      - Not yet run: the plan's Step 6, trimmed mode (``make records`` with
        the trimmed model).
+   * - R27
+     - At a fifth of the current, ``signoff sim signoff/olosh_bias.toml
+       startup --samples 10``: the started bias read through one W 1 L 4
+       unit mirror of NBIAS lies up to 1.33 times the estimate at tt,
+       ss_cold and ff_hot, and 1.47 times at ff, 1.98 V, -40 C, so no
+       startup figure is printed. The unit mirrors, now in weak inversion,
+       spread about 10 % a sample.
+     - moderate
+     - The bench reads the cell's own supply current (four branches through
+       the PMOS mirror) instead of one unit copy: 0.93 to 1.14 of the
+       estimate over the four corners with ten samples, 1.01 to 1.18 at ff,
+       1.98 V, -40 C. The buffer's tail and sinks keep the unit's spread,
+       which no row misses.
+     - Row ``startup`` and ``dead_start``; the ten-sample runs were made once
+       with ``signoff sim``, not in CI.
+   * - R28
+     - A dead core with the start-up latch forced set (``.ic`` q at VDD, st at
+       0) on a steady supply restarts only by leakage: 2.6 to 3.2 ms at tt
+       and ss at -40 and 27 C, and not within 2 ms at some cold points
+       (schematic).
+     - minor
+     - None. Started from a nodeset at that state, the solver finds no such
+       DC solution at any corner from -40 to 125 C, so the state is not
+       stable, and no supply dip, step or ramp tried (dips to 0 to 1.3 V,
+       ramps of 1 us to 10 ms) left the latch set with the core dead.
+     - Brown-out, step and ramp runs on the schematic, outside CI (notes, One
+       fifth of the current).

@@ -6,7 +6,7 @@
 | Held output minus input, 0.9 and 1.2 V | within ±12 mV | 1.72 mV | ff_hot, 1.2 V, sample 1 | extracted |
 | Settling 50 us after a 0.3 V step, rising and falling | at most 0.5 mV | 5.4e-5 mV | ss_cold | extracted |
 | Buffer phase margin, 10 pF load, 0.9 to 1.2 V | at least 50 deg | 85.4 deg | fs_hot, 1.2 V | extracted |
-| Bias start-up from a 100 us supply ramp | at most 200 us | 106.0 us | ss_cold | extracted (bias) |
+| Bias start-up from a 100 us supply ramp | at most 200 us | 134.5 us | ss_cold | extracted (bias) |
 | Supply current over a refresh, 1.8 V, 27 C | at most 10 uA (project 1.5 uA) | 1.43 uA | tt | extracted |
 | Supply current over a refresh, every corner | project: at most 3 uA | 2.31 uA | ff_hot | extracted |
 | Whole circuit with its sequencer, output minus input | within ±12 mV | 0.62 mV | ff_hot | extracted and RTL |
@@ -74,7 +74,7 @@ only.
 | Held output minus input, mV | within ±12 | 2.059 → 1.471 | 1.962 → -1.371 | 2.376 → 1.718 | 2.401 → 1.702 |
 | Settling 50 us after a step, mV | at most 0.5 | 2.885e-06 → 3.088e-06 | 1.072e-06 → 5.367e-05 | 2.498e-06 → 3.065e-06 | 2.33e-07 → 2.36e-07 |
 | Buffer phase margin, deg | at least 50 | 73.58 → 92.41 | 81.92 → 97.91 | 66.86 → 87.32 | 64.46 → 85.44 |
-| Bias settled from a 100 us ramp, us | at most 200 | 84.94 → 103.5 | 100.2 → 106 | 84.27 → 102.4 | 81.98 → 102.3 |
+| Bias settled from a 100 us ramp, us | at most 200 | 84.94 → 103.9 | 100.2 → 134.5 | 84.27 → 102.5 | 81.98 → 102.7 |
 | Supply current over a refresh, uA | at most 10 | 7.16 → 1.43 |  |  |  |
 | Whole circuit with its sequencer, typical, mV | within ±12 | 0.485 → 0.3715 |  |  |  |
 | Whole circuit with its sequencer, mV | within ±12 | 0.485 → 0.3715 | 0.2763 → 0.2081 | 0.8822 → 0.6162 | 0.935 → 0.572 |
@@ -88,7 +88,7 @@ only.
 | Input pair Vds at vin 1.2 V, V | at least 0.1 | 0.5841 → 0.6741 | 0.3101 → 0.3738 | 0.8656 → 0.9911 | 0.5924 → 0.7217 |
 | Input pair Vds at vin 1.2 V, 125 C, 1.62 V, V | at least 0.1 | 0.467 → 0.5729 | 0.4171 → 0.511 | 0.51 → 0.6311 | 0.5924 → 0.7217 |
 | Mp off ahead of the input gate, ns | at least 1 | 3.776 → 3.776 | 5.688 → 5.688 | 2.981 → 2.981 | 4.892 → 4.892 |
-| Bias released from zero current, us | at most 200 | 2.694 → 3.126 | 3.724 → 9.945 | 1.156 → 5.034 | 2.447 → 3.897 |
+| Bias released from zero current, us | at most 200 | 2.694 → 12.96 | 3.724 → 22.1 | 1.156 → 7.324 | 2.447 → 6.988 |
 | Start-up chain's current over a branch | at most 0.1 | – → 5.961e-05 | – → 6.624e-05 | – → 0.0001585 | – → 0.0001371 |
 | Source current into IN in the lead, nA | at most 100 | 1.983 → 1.983 | 1.989 → 1.989 | 3.931 → 3.931 | 2.007 → 2.007 |
 | Model's held error at vin 1.2 V, mV | within ±12 | 0.684 → 0.489 | 0.523 → 0.361 | 0.897 → 0.631 | 1.018 → 0.646 |
@@ -186,7 +186,7 @@ cell at the four corners:
 | signoff/olosh_hold_cap.toml | HOLD to VSS | at least 8.8 pF | 9.31 pF, ff_hot and fs_hot |
 | signoff/olosh_buffer.toml | offset as a follower, 10 samples | within ±4 mV | +1.54 mV, ff_hot, vin 0.9 V |
 | signoff/olosh_input_gate.toml | leakage from MID at 1.2 V into IN at 0 V, 125 C, 1.62 and 1.98 V | at most 10 nA | 4.24 nA, fs_hot, 1.62 V |
-| signoff/olosh_bias.toml | bias released from zero current | at most 200 us | 9.94 us, ss_cold |
+| signoff/olosh_bias.toml | bias released from zero current | at most 200 us | 22.1 us, ss_cold |
 | signoff/olosh_bias.toml | start-up chain's current over a branch | at most 0.1 | 1.6e-4, ff_hot |
 | signoff/olosh_core.toml | held output minus input, vin 0.9 and 1.2 V, nominal devices | within ±12 mV | 0.61 mV, ff_hot, vin 1.2 V |
 | signoff/olosh_core.toml | largest switching net's coupling to HOLD | at most 0.1 fF | 0.0937 fF, gp |
