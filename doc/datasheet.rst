@@ -32,8 +32,9 @@ Every figure below names the run that made it and its source:
 
 Unless another command is named, a figure is from ``signoff run
 signoff/olosh.toml``, which ends in SIGNOFF PASS. In CI (``.ci/run`` on a
-fresh clone, 8 cores) its rows took 188 s and its planted faults 145 s, and
-the whole of CI, every configuration with the core's drc, lvs and LEF, 393 s.
+fresh clone, 8 cores) its rows took 181 s and its planted faults 142 s, and
+the whole of CI, every configuration with the core's drc, lvs and LEF, 374 s;
+its table of values was identical to the one below.
 
 Summary
 -------

@@ -126,8 +126,8 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        vdd=1.62 --samples 0`` (125 C), on the core's flat extraction: its
        ngspice run took 1.4 s of wall time for 1,232 points. In CI the whole ``signoff run signoff/olosh.toml``, now with
        the model, logic and flow benches and four planted faults, took
-       188 s for its rows and 145 s for its faults on 8 cores, and all of
-       CI 393 s, on the whole extracted core.
+       181 s for its rows and 142 s for its faults on 8 cores, and all of
+       CI 374 s, on the whole extracted core at a fifth of the current.
    * - R12
      - Mp at L 0.35 um conducts 6.32 nS at ff, 1.62 V, 125 C, and the droop
        row would need an offset under 0.28 mV.
