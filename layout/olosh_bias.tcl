@@ -327,13 +327,7 @@ set ports [list \
     VDD metal1 0.5 77.6 \
     VSS metal1 2.5 0.4 \
     NBIAS metal2 $xnb [expr {$height - 0.1}]]
-set n 1
-foreach {name layer x y} $ports {
-    pad $layer $x $y 0.1 0.1
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $n
-    incr n
-}
+pins $ports 0.1
 
 select top cell
 gds write olosh_bias

@@ -272,13 +272,7 @@ set ports [list \
     INN metal3 $xinn 0.4 \
     OUT metal4 $xout 30.0 \
     NBIAS metal2 0.3 3.175]
-set n 1
-foreach {name layer x y} $ports {
-    pad $layer $x $y 0.1 0.1
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $n
-    incr n
-}
+pins $ports 0.1
 
 select top cell
 gds write olosh_buffer

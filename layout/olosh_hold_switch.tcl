@@ -126,13 +126,7 @@ set ports {
     SMP  metal1 0.12 1.83
     TIE  metal2 0.2 2.06
 }
-set index 1
-foreach {name layer x y} $ports {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $index
-    incr index
-}
+pins $ports
 
 gds write olosh_hold_switch
 quit -noprompt

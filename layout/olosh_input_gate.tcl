@@ -132,13 +132,7 @@ set ports [list \
     IN  metal2 [expr {$width - 0.2}] 4.05 \
     MID metal1 0.15 3.6 \
     SMP metal2 [expr {$x1 + 0.35}] 0.1]
-set index 1
-foreach {name layer x y} $ports {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make $index
-    incr index
-}
+pins $ports
 
 gds write olosh_input_gate
 quit -noprompt

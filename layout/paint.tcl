@@ -1,5 +1,5 @@
 # Painting helpers that each cell's layout script sources: boxes, pads, via
-# stacks, taps and a centred device. They draw nothing of their own.
+# stacks, taps, a centred device and pins. They draw nothing of their own.
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -45,4 +45,21 @@ proc device {type name x bottom args} {
     set width [expr {[lindex [box values] 2] / 200.0}]
     move to [expr {$x - $width / 2}]um ${bottom}um
     select clear
+}
+
+# Labels each pin on its metal and makes it a port, numbered in list order:
+# name, layer, x and y a pin. A pad of half-width hw is painted under each
+# label, or with hw 0 the label is a point on metal already drawn.
+proc pins {list {hw 0}} {
+    set n 1
+    foreach {name layer x y} $list {
+        if {$hw > 0} {
+            pad $layer $x $y $hw $hw
+        } else {
+            box ${x}um ${y}um ${x}um ${y}um
+        }
+        label $name FreeSans 0.5um 0 0 0 c $layer
+        port make $n
+        incr n
+    }
 }
