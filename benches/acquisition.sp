@@ -20,7 +20,7 @@ vtieb tieb 0 {vdd}
 xdsmp smpb 0 0 drv drv smp sky130_fd_sc_hd__inv_1
 xdtie tieb 0 0 drv drv tie sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 in out smp tie olosh_core
+xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core
 cload out 0 10p
 
 .ic v(xcore.hold)={v_low}

@@ -12,7 +12,7 @@ ibias vdd nbias 0.1u
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLLOWER
-xbuf vdd 0 inp out out nbias olosh_buffer
+xbuf vdd 0 inp out out nbias 0 0 0 0 0 0 olosh_buffer
 cload out 0 10p
 
 .control

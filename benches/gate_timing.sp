@@ -22,7 +22,7 @@ xsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__inv_1
 vtie tie_in 0 {vdd}
 xtie tie_in 0 0 vdd vdd tie sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 in out smp tie olosh_core
+xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core
 cload out 0 10p
 .ic v(xcore.hold)={vin}
 

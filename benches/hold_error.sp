@@ -21,7 +21,7 @@ vtieb tieb 0 pwl(0 {vdd} {t_tie_rise} {vdd} {t_tie_rise+2n} 0)
 xdsmp smpb 0 0 drv drv smp sky130_fd_sc_hd__inv_1
 xdtie tieb 0 0 drv drv tie sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 in out smp tie olosh_core
+xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core
 cload out 0 10p
 
 .ic v(xcore.hold)={vin}

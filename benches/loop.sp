@@ -20,7 +20,7 @@ xdtie tieb 0 0 vdd vdd tie sky130_fd_sc_hd__inv_1
 
 * VOLTAGE INJECTION
 xbias_v vdd 0 nbias_v olosh_bias
-xbuf_v vdd 0 inp inn_v out_v nbias_v olosh_buffer
+xbuf_v vdd 0 inp inn_v out_v nbias_v 0 0 0 0 0 0 olosh_buffer
 vinject inn_v out_v dc 0 ac 1
 * NEXT STAGE: bench load, tie gate, MID and the input gate, with INP as HOLD
 cload_v out_v 0 10p
@@ -29,7 +29,7 @@ xin_v vdd 0 in mid_v smp olosh_input_gate
 
 * CURRENT INJECTION
 xbias_i vdd 0 nbias_i olosh_bias
-xbuf_i vdd 0 inp inn_i out_i nbias_i olosh_buffer
+xbuf_i vdd 0 inp inn_i out_i nbias_i 0 0 0 0 0 0 olosh_buffer
 vforward out_i node_i dc 0
 vreturn node_i inn_i dc 0
 iinject 0 node_i dc 0 ac 1

@@ -30,7 +30,7 @@ vtieb tieb 0 0
 xdsmp smpb 0 0 vdd vdd smp sky130_fd_sc_hd__inv_1
 xdtie tieb 0 0 vdd vdd tie sky130_fd_sc_hd__inv_1
 
-xcore vdd 0 in out smp tie olosh_core
+xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core
 cload out 0 10p
 
 * HOLD SETTING

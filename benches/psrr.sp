@@ -42,9 +42,9 @@ xdsmp_flat smpb 0 0 vdd_flat vdd_flat smp_flat sky130_fd_sc_hd__inv_1
 xdtie_flat tieb 0 0 vdd_flat vdd_flat tie_flat sky130_fd_sc_hd__inv_1
 
 * CORES
-xstep vdd_step 0 in_step out_step smp_step tie_step olosh_core
+xstep vdd_step 0 in_step out_step smp_step tie_step 0 0 0 0 0 0 olosh_core
 cload_step out_step 0 10p
-xflat vdd_flat 0 in_flat out_flat smp_flat tie_flat olosh_core
+xflat vdd_flat 0 in_flat out_flat smp_flat tie_flat 0 0 0 0 0 0 olosh_core
 cload_flat out_flat 0 10p
 
 * HOLD SETTING

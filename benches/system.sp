@@ -38,7 +38,7 @@ rsrc ref src 20k
 csrc src 0 5p
 vmeas src in 0
 
-xcore vdd 0 in out smp tie olosh_core
+xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core
 cload out 0 10p
 
 .ic v(xcore.hold)=0

@@ -27,7 +27,7 @@ def test_deck_keeps_title_and_takes_the_core_from_the_netlist():
     assert lines[0].startswith("* OLOSH droop")
     assert lines[1:4] == [".include h.spice", ".include n.spice", ".include d.spice"]
     assert "olosh_core.spice" not in text
-    assert "xcore vdd 0 in out smp tie olosh_core" in lines
+    assert "xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core" in lines
 
 
 def test_deck_with_two_cores_fails():
