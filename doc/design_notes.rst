@@ -546,6 +546,45 @@ gain left at 100 kHz to reject the supply. Both rows are stretch rows and
 stay printed as missed. More Cc would lower the noise (its integral scales
 as kT/Cc) at the cost of area and slew.
 
+Offset trim
+-----------
+
+The trim steers unit currents between d1 and d2, the first stage's two
+nodes, so that one step moves near 0.15 mV at the input at 125 C. At 0.1 uA
+a side that is a unit near 0.17 nA, a few hundred times a junction's
+leakage at 125 C, and that set the design. Figures below are from ngspice
+decks on the buffer's schematic alone, a follower from an ideal 0.1 uA bias,
+all 63 codes in one run, nominal devices; not from signoff.
+
+- An R-2R ladder of pfet_01v8_lvt W 0.42 L 15 units with gates on d1 (32
+  units for two ladders) did not divide by two: branch ratios 1.81, 1.89,
+  1.95, 2.00 from the least significant end at tt, 27 C, and 1.74 to 2.00
+  at 125 C. Cause: in BSIM the series units' body effect and their
+  subthreshold slope do not make a pseudo-resistor, so the ladder's
+  superposition fails. Fix: no ladder; binary groups of identical units.
+- A reference unit of W 0.42 with gate on d1 gave 0.109 to 0.199 of a load
+  unit's current across corners at 125 C (tt 0.153), and the step moved
+  from 0.105 to 0.20 mV. Cause: the lvt pfet's narrow-width shift differs
+  by corner. Fix: four W 1 L 20 in series (0.274 to 0.308 of a load unit),
+  into a diode of 26 nfet units; the step now lies within 0.152 to 0.169 mV
+  at 125 C at tt, ss, ff and fs, 1.62 and 1.98 V (0.123 mV at tt, 27 C).
+- Steering pfets of regular threshold did not turn on at ss, 1.62 V, -40 C,
+  where d1 sits at 0.89 V: the trim did nothing there. lvt steering pfets
+  turned on, but off they leak: their gate can rise only to VDD, 0.23 V
+  over a source near VDD at ff and fs, 125 C, so each off switch passed
+  about 30 pA for the 3 mV between d1 and d2, and code 0 moved the offset
+  by +0.46 mV at fs, 1.98 V. A shared node that the sign switched to d1 or
+  d2 also carried its twelve diffusions' leakage (92 pA at tt, 125 C),
+  0.09 mV between the codes +0 and -0. Fix: nfet switches, which cascode
+  each group onto its side: an on switch's source sits a Vgs under VDD, so
+  an off switch's gate is a volt under its source. Magnitude steers set a's
+  groups between two nodes p and n, set b sits on n, and the sign crosses p
+  and n onto d1 and d2; p and n carry equal diffusions, so the sign moves
+  no leakage. Each group's node still has the junctions of its own units,
+  which scale with the group, and of two switches, which don't: group
+  ratios are now 1.98 to 2.00 at 125 C (they were 1.75 at the least
+  significant end with four switches a group).
+
 Open points
 -----------
 

@@ -51,3 +51,33 @@ def test_record_with_missing_parameter_fails(tmp_path):
     del values["V_TIE_DROP"]
     with pytest.raises(KeyError):
         records.record(values, 0, tmp_path, duration=0.01)
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({6: [(True, True)], 11: [(True, True)], 14: [(True, True)], 15: [(True, False)]}, 14),
+    # a miss at one interval ends the run of holds, whatever follows
+    ({6: [(True, True)], 11: [(True, False)], 14: [(True, True)], 15: [(True, True)]}, 6),
+    # one run of ten that misses is a miss of the set, in either order
+    ({6: [(True, True), (True, True)], 12: [(True, False), (True, True)]}, 6),
+    ({6: [(True, True), (True, True)], 12: [(True, True), (True, False)]}, 6),
+    ({6: [(True, False)], 11: [(True, True)]}, None),
+    # a record that could not run is not a hold
+    ({6: [(True, True)], 11: [(False, False)]}, 6),
+])
+def test_longest_holding_interval(results, expected):
+    assert records.longest_holding(results) == expected
+
+
+def test_summary_groups_runs_by_their_records_folder():
+    cases = [(f"build/records/{name}/spec/model/run_{k}/model_parameters.json", interval)
+             for name in ("samples", "trimmed") for k in (1, 2) for interval in (13, 14)]
+    holds = {("samples", 13): True, ("samples", 14): False, ("trimmed", 13): True, ("trimmed", 14): True}
+    results = [(None, True, holds[(records.group(path), interval)]) for path, interval in cases]
+    lines = records.summary(cases, results).splitlines()
+    assert lines == ["- samples (2 runs): interval 13 (1.31 s) holds",
+                     "- trimmed (2 runs): interval 14 (2.62 s) holds"]
+
+
+def test_run_outside_a_records_folder_fails():
+    with pytest.raises(MeasurementError, match="not under a records folder"):
+        records.group("build/signoff/olosh/model_parameters.json")
