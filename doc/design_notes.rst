@@ -584,6 +584,11 @@ all 63 codes in one run, nominal devices; not from signoff.
   which scale with the group, and of two switches, which don't: group
   ratios are now 1.98 to 2.00 at 125 C (they were 1.75 at the least
   significant end with four switches a group).
+- With units of W 0.42 L 8 (5.7 % a unit at 125 C, fs, 40 draws) two of
+  eight mismatch samples at fs, 1.62 V, 125 C had a negative step (-0.015
+  and -0.007 mV), at the top group's turn and where the sign swaps set a
+  for set b. Fix: units and diode of W 1 L 8 (2.5 %): the smallest step
+  over the same eight draws is 0.044 mV, the largest 0.187 mV.
 
 Open points
 -----------
