@@ -84,7 +84,7 @@ crossings: rtl layout
 
 # refresh records with the channel model, outside CI; a miss is recorded too
 # Nominal devices at every corner, and the ten mismatch samples at fs_hot,
-# 1.62 V, where the droop row is worst.
+# 1.62 V, where the droop row is worst, untrimmed and trimmed.
 RECORD_CORNERS := tt ss_cold ff_hot fs_hot
 RECORD_SUPPLIES := 1.62 1.98
 RECORD_SAMPLES := 1 2 3 4 5 6 7 8 9 10
@@ -97,10 +97,13 @@ records: layout
 			--out build/records/$$0_$$1 > build/records/$$0_$$1.log 2>&1 || echo "model bench failed at $$0 $$1"'
 	signoff sim signoff/olosh.toml model -j $(JOBS) --corner fs_hot --at vdd=1.62 --samples 10 \
 		--out build/records/samples > build/records/samples.log 2>&1 || echo "model bench failed on the samples"
+	signoff sim signoff/olosh.toml model_trimmed -j $(JOBS) --corner fs_hot --at vdd=1.62 --samples 10 \
+		--out build/records/trimmed > build/records/trimmed.log 2>&1 || echo "trimmed model bench failed on the samples"
 	JOBS=$(JOBS) $(PYTHON) -m olosh.records doc/records.rst \
 		$(foreach corner,$(RECORD_CORNERS),$(foreach vdd,$(RECORD_SUPPLIES),\
 			build/records/$(corner)_$(vdd)/spec/model/$(corner)_temp_125_vdd_$(vdd)/model_parameters.json)) \
-		$(RECORD_SAMPLES:%=build/records/samples/spec/model/fs_hot_vdd_1.62_sample_%/model_parameters.json)
+		$(RECORD_SAMPLES:%=build/records/samples/spec/model/fs_hot_vdd_1.62_sample_%/model_parameters.json) \
+		$(RECORD_SAMPLES:%=build/records/trimmed/spec/model_trimmed/fs_hot_vdd_1.62_sample_%/model_parameters.json)
 
 # layout pictures for the docs, from the built GDS
 pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)

@@ -55,10 +55,19 @@ def simulate(name, text, directory):
 
 
 # FITS
-def parameters(directory, header, netlist, driver):
-    """The model's parameters from the block decks at this corner."""
+def core_deck(bench, header, netlist, driver, code=None):
+    """A bench deck; with CODE, a deck of the core gets it on the trim pins."""
+    text = deck(ROOT / "benches" / f"{bench}.sp", header, netlist, driver)
+    if code is None:
+        return text
+    from olosh import trim
+    return trim.at_code(text, code) if trim.UNTRIMMED in text else text
+
+
+def parameters(directory, header, netlist, driver, code=None):
+    """The model's parameters from the block decks at this corner, at the trim CODE if given."""
     def run(bench):
-        return simulate(bench, deck(ROOT / "benches" / f"{bench}.sp", header, netlist, driver), directory)
+        return simulate(bench, core_deck(bench, header, netlist, driver, code), directory)
 
     run("switch_leakage")
     offset, (current,) = wrdata.read(Path(directory) / "switch_leakage" / "leak.txt", 1)
@@ -112,20 +121,30 @@ def model_figures(values, directory, top="olosh_channel_bench", sources=MODEL_SO
     return fits.printed(printed, "model_droop_mv"), fits.printed(printed, "model_held_error_mv")
 
 
-def main():
+def main(argv):
+    """The model bench; with --trimmed, every parameter at the code of a hot trim search."""
     directory = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     driver = directory / "driver.spice"
     driver.write_text(kit_subcircuit(Path(os.environ["PDK_ROOT"]) / KIT_CELLS, DRIVER))
 
-    values = parameters(directory, header, netlist, driver)
+    code = None
+    if argv == ["--trimmed"]:
+        from olosh import trim
+        errors, _ = trim.Bench(directory, header, netlist, os.environ["SIGNOFF_TEMP"]).search("search")
+        code = trim.pick(errors)
+    elif argv:
+        raise MeasurementError(f"unknown arguments {argv}; the only one is --trimmed")
+
+    values = parameters(directory, header, netlist, driver, code)
     model_droop_mv, model_held_error_mv = model_figures(values, directory)
 
-    simulate("droop", deck(ROOT / "benches" / "droop.sp", header, netlist, driver), directory)
+    simulate("droop", core_deck("droop", header, netlist, driver, code), directory)
     transistor_droop_mv = droop.figures(directory / "droop" / "droop.txt")["droop_signed_mv"]
 
     (directory / "model_parameters.json").write_text(json.dumps(values, indent=2) + "\n")
-    figures = {
+    figures = {"code": code} if code is not None else {}
+    figures.update({
         "model_droop_mv": abs(model_droop_mv),
         "transistor_droop_mv": abs(transistor_droop_mv),
         "model_droop_signed_mv": model_droop_mv,
@@ -140,7 +159,7 @@ def main():
         "pedestal_mv": values["V_PEDESTAL"] * 1e3,
         "tie_drop_mv": values["V_TIE_DROP"] * 1e3,
         "tau_sample_us": values["TAU_SAMPLE"] * 1e6,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -148,7 +167,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (MeasurementError, KeyError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -54,3 +54,32 @@ def test_model_droop_and_held_error_known_answer(tmp_path, offset):
 def test_model_missing_source_fails(tmp_path):
     with pytest.raises(MeasurementError, match="iverilog failed"):
         model_bench.model_figures(NOMINAL, tmp_path, sources=["model/nowhere.sv"])
+
+
+# TRIMMED
+def test_core_deck_takes_the_code_only_where_the_core_is():
+    held = model_bench.core_deck("hold_error", "h", "n", "d", code=-5)
+    assert "xcore vdd 0 in out smp tie trim5 trim4 trim3 trim2 trim1 trim0 olosh_core" in held.splitlines()
+    # sign, then 5 = 00101
+    for pin, level in zip(range(5, -1, -1), ["{vdd}", 0, 0, "{vdd}", 0, "{vdd}"]):
+        assert f"vtrim{pin} trim{pin} 0 {level}" in held.splitlines()
+    leak = model_bench.core_deck("switch_leakage", "h", "n", "d", code=-5)
+    assert leak == model_bench.core_deck("switch_leakage", "h", "n", "d")
+
+
+def test_core_deck_at_code_zero_differs_from_untrimmed_only_in_sources():
+    untrimmed = model_bench.core_deck("droop", "h", "n", "d")
+    zero = model_bench.core_deck("droop", "h", "n", "d", code=0)
+    assert zero != untrimmed
+    assert [line for line in zero.splitlines() if not line.startswith(("vtrim", "xcore"))] == \
+        [line for line in untrimmed.splitlines() if not line.startswith("xcore")]
+
+
+def test_model_bench_refuses_unknown_arguments(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("PDK_ROOT", str(CASES))
+    monkeypatch.setattr(model_bench, "KIT_CELLS", "kit_cells_small.spice")
+    with pytest.raises(MeasurementError, match="unknown arguments"):
+        model_bench.main(["--trim"])
