@@ -120,7 +120,7 @@ datasheet:
 # datasheet plots, outside CI; two runs at a time, one core each
 PLOT_CORNERS := tt ss_cold ff_hot fs_hot
 PLOT_RUNS := $(foreach bench,droop plain_gate switch_leakage acquisition loop startup,$(PLOT_CORNERS:%=$(bench)_%)) system_tt \
-	bias_temp_tt
+	bias_temp_tt trim_curve_fs_hot
 
 plots: rtl layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib \
@@ -138,7 +138,7 @@ build/plots/$(1)_%.log:
 	@mv $$@.part $$@
 	@sed '/^Not a sign-off/d' $$@
 endef
-$(foreach bench,droop plain_gate switch_leakage,$(eval $(call plot_run,$(bench),--at temp=125 --at vdd=1.62)))
+$(foreach bench,droop plain_gate switch_leakage trim_curve,$(eval $(call plot_run,$(bench),--at temp=125 --at vdd=1.62)))
 $(foreach bench,acquisition startup system,$(eval $(call plot_run,$(bench),)))
 $(eval $(call plot_run,loop,--at vin=1.05))
 

@@ -294,13 +294,50 @@ def plot_refresh(runs, doc):
            "At 1.8 V and 27 C from a 100 us supply ramp, interval 0, the sequencer in Icarus through d_cosim.")
 
 
+# TRIM
+def trim_curve(path):
+    """Codes, OUT - IN (mV) and signed droop (mV) from the trim_curve bench's droop_curve.txt."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise MeasurementError(f"{path}: expected rows of code, error and droop")
+    try:
+        return [int(row[0]) for row in rows], [float(row[1]) for row in rows], [float(row[2]) for row in rows]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def plot_trim(runs, doc):
+    folder = run_folder(runs, "trim_curve", "fs_hot", HOT)
+    codes, errors, droops = trim_curve(folder / "droop_curve.txt")
+    chosen = codes[min(range(len(codes)), key=lambda k: (abs(errors[k]), abs(codes[k]), codes[k]))]
+    fig, (left, right) = figure(1, 2)
+    left.plot(codes, droops, marker="o", markersize=3, color=COLORS["fs_hot"], linewidth=1.2)
+    left.axhspan(-0.05, 0.05, color="0.93", zorder=0, label="trimmed droop row, 0.05 mV")
+    left.set_ylabel("droop over 10 ms (mV)")
+    left.set_title("droop against code")
+    right.plot(codes, errors, marker="o", markersize=3, color=COLORS["fs_hot"], linewidth=1.2)
+    right.set_ylabel("OUT minus IN, sample phase (mV)")
+    right.set_title("the search's reading")
+    for axis, values in ((left, droops), (right, errors)):
+        k = codes.index(chosen)
+        axis.plot([chosen], [values[k]], marker="s", markersize=6, color="black", linestyle="none",
+                  label=f"code {chosen:+d}, found hot")
+        axis.set_xlabel("trim code")
+        small(axis)
+        axis.legend(fontsize=7)
+    finish(fig, doc / "plot_trim.png", ["trim_curve"], [folder],
+           "At fs_hot, 125 C, 1.62 V, 1.2 V held, the source at 0 V in hold; each droop point one 10 ms run at that code.")
+
+
 def main(argv):
     runs = Path(argv[1]) if len(argv) > 1 else Path("build/plots")
     doc = Path(argv[2]) if len(argv) > 2 else Path("doc")
     plt.switch_backend("Agg")
     try:
         for plot in (plot_droop, plot_leakage, plot_acquisition, plot_loop, plot_startup, plot_bias_temp,
-                     plot_refresh):
+                     plot_refresh, plot_trim):
             plot(runs, doc)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -5,6 +5,7 @@ seed gives each the same mismatch draw; only sources differ.
 """
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
 from pathlib import Path
@@ -23,6 +24,7 @@ AGREE_UV = 10.0  # droop deck against the search at one code; another draw moves
 UNTRIMMED = "xcore vdd 0 in out smp tie 0 0 0 0 0 0 olosh_core"
 TRIMMED = "xcore vdd 0 in out smp tie trim5 trim4 trim3 trim2 trim1 trim0 olosh_core"
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+CURVE_CODES = (-31, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 31)  # droop against code, with the search's own
 
 
 # CODES
@@ -213,9 +215,28 @@ def main():
     return 0
 
 
+def curve_main():
+    """Droop against code at this corner, for the datasheet's plot: the search, then the droop deck
+    at CURVE_CODES and the chosen code, JOBS at a time; written to droop_curve.txt."""
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_TEMP"])
+    errors, _ = bench.search("search")
+    hot = search_figures(errors)
+    codes = sorted({*CURVE_CODES, hot["code"]})
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "1"))) as pool:
+        results = list(pool.map(lambda code: bench.droop(f"droop_{code}", code, errors), codes))
+    within({f"consistency_{code}_uv": agree for code, (_, agree) in zip(codes, results)}, AGREE_UV,
+           "a droop deck and the search disagree at one code")
+    lines = ["# code, OUT - IN in the sample phase (mV), signed droop over 10 ms (mV)"]
+    lines += [f"{code} {errors[code] * 1e3:.6g} {signed:.6g}" for code, (signed, _) in zip(codes, results)]
+    (bench.directory / "droop_curve.txt").write_text("\n".join(lines) + "\n")
+    print(f"code = {hot['code']}")
+    print(f"curve_points = {len(codes)}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(curve_main() if sys.argv[1:] == ["--curve"] else main())
     except (MeasurementError, KeyError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
