@@ -589,6 +589,19 @@ all 63 codes in one run, nominal devices; not from signoff.
   and -0.007 mV), at the top group's turn and where the sign swaps set a
   for set b. Fix: units and diode of W 1 L 8 (2.5 %): the smallest step
   over the same eight draws is 0.044 mV, the largest 0.187 mV.
+- Set b first sat on n with no switches, while each of set a's groups
+  carried the junctions of its two switches; at magnitude 0 those ten
+  diffusions sat on p, and the sign swapped them between d1 and d2: codes
+  +0 and -0 differed by 63 uV (trim bench on the core's schematic, tt,
+  125 C) and the step from -1 to 0 was the smallest, 0.107 mV. Fix: set b in
+  the same groups, each with a twin pair of switches, one on n and one off
+  to p; the two steps next to 0 are now equal on the buffer alone.
+- Row trim_droop as first written, with samples and no corners, ran at tt
+  alone, never at fs_hot, where a trim found cold fails (design review,
+  R23). Fix: the row names all four corners, as the droop row does.
+- signoff took the trimmed droop at tt, about 1 uV, for a figure missing
+  its unit's prefix. Fix: the trim bench lists droop_mv under as_printed,
+  as the droop bench does.
 
 Open points
 -----------
