@@ -2,8 +2,9 @@
 .option num_threads=1
 .option reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-17
 .param vin=1.2
-* time at each code
-.param t_code=20u
+* time at each code: after a group switches, the units' shared gate
+* recovers over tens of microseconds on the extraction
+.param t_code=40u
 .param t_edge=100n
 
 .include ../circuit/olosh_core.spice

@@ -162,7 +162,7 @@ def test_sample_reading_without_save_line_fails():
 
 
 def test_code_time_doubles_the_hold():
-    text = trim.code_time(4e-05)((BENCHES / "trim_search.sp").read_text())
-    assert ".param t_code=4e-05" in text.splitlines()
+    text = trim.code_time(8e-05)((BENCHES / "trim_search.sp").read_text())
+    assert ".param t_code=8e-05" in text.splitlines()
     with pytest.raises(MeasurementError, match="t_code"):
         trim.code_time(4e-05)((BENCHES / "droop.sp").read_text())
