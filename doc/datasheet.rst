@@ -161,9 +161,10 @@ sequencer is rtl/olosh_sequencer.sv, and its smp and tie drive SMP and TIE.
      - out
      - sample and hold phases, never high together, one cycle apart
 
-The drawn core is 168.4 by 143.0 um (24,069 um²). Its six pins lie on its
-boundary, each a labelled strip of metal that reaches the edge; x is the
-strip's centre from the core's lower-left corner, as the LEF gives it:
+The drawn core is 168.4 by 143.0 um (24,069 um²). Its twelve pins lie on
+its boundary, each a labelled strip of metal that reaches the edge; the
+position is the strip's centre from the core's lower-left corner, x on the
+top and bottom edges and y on the right, as the LEF gives it:
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +172,7 @@ strip's centre from the core's lower-left corner, as the LEF gives it:
    * - Pin
      - Metal
      - Edge
-     - x (um)
+     - x or y (um)
      - Width (um)
    * - VDD
      - metal3
@@ -203,10 +204,40 @@ strip's centre from the core's lower-left corner, as the LEF gives it:
      - bottom
      - 86.705
      - 0.3
+   * - TRIM5
+     - metal2
+     - right
+     - 131.88
+     - 0.32
+   * - TRIM4
+     - metal2
+     - right
+     - 132.38
+     - 0.32
+   * - TRIM3
+     - metal2
+     - right
+     - 132.88
+     - 0.32
+   * - TRIM2
+     - metal2
+     - right
+     - 133.38
+     - 0.32
+   * - TRIM1
+     - metal2
+     - right
+     - 133.88
+     - 0.32
+   * - TRIM0
+     - metal2
+     - right
+     - 134.38
+     - 0.32
 
 ``make lef`` writes the abstract, build/lef/olosh_core.lef, with Magic from
-the core's GDS: SIZE 149.185 BY 142.960 with ORIGIN 3.455 3.455 (the p-tap
-ring and its implant lie below and left of the layout's origin), six pins,
+the core's GDS: SIZE 168.385 BY 142.960 with ORIGIN 3.455 3.455 (the p-tap
+ring and its implant lie below and left of the layout's origin), twelve pins,
 each the whole strip on its metal, and every other piece of metal under
 OBS. signoff/olosh_core.toml checks the LEF's pins, size and
 cover. A p-tap ring on VSS runs round the core.
@@ -467,7 +498,7 @@ clock tree, 0.20 uW of flip-flops), so it hardly changes with the interval.
      - 84.6 x 78.8 um (6,665 um²)
      - drawn
    * - olosh_buffer
-     - 100 x 59.3 um (5,925 um²)
+     - 158.5 x 59.3 um (9,392 um²)
      - drawn
    * - olosh_input_gate
      - 10.3 x 5.1 um (52.4 um²)
@@ -767,7 +798,10 @@ Layout
 .. figure:: layout_olosh_buffer.png
 
    olosh_buffer: the pair ABBA over BAAB and the load ABBA, each with
-   dummies, Cc as four MIM units.
+   dummies, Cc as four MIM units. At the left, the trim: its 88 units in
+   four columns round a substrate tap, common-centroid, in a ring of
+   dummies; the switches and inverters in a row above, the sign's switches
+   centred between the d1 and d2 risers; the reference beside the load.
 
 .. figure:: layout_olosh_input_gate.png
 
@@ -789,7 +823,8 @@ Layout
    olosh_core: the five cells placed as subcells and wired by painted
    boxes. HOLD is one metal4 run from the capacitor's bar to Mp's drain,
    over a metal3 VSS sheet with VSS metal4 on both sides; a p-tap ring on
-   VSS runs round the core.
+   VSS runs round the core. The buffer's trim fills the top right, its six
+   pins out east on metal2.
 
 Limitations
 -----------

@@ -152,11 +152,11 @@ rect metal1 61.95 2.6 62.32 3.29
 # NBIAS across the twelve gates
 rect metal1 6.6 3.06 57.75 3.29
 via1 7.0 3.175
-rect metal2 0 3.015 7.16 3.335
+rect metal2 -58.5 3.015 7.16 3.335
 
 # VSS RAIL
-tap psd psc 0.4 0.1 62.6 0.7
-rect metal1 0 0 63.0 0.8
+tap psd psc -58.1 0.1 62.6 0.7
+rect metal1 -58.5 0 63.0 0.8
 rect metal1 0.4 0 1.2 4.4
 rect metal1 0.4 3.8 $ringl 4.4
 
@@ -260,9 +260,367 @@ rect metal4 [expr {$xout - 0.26}] [expr {$ccy - 22.6}] [expr {$xout + 0.26}] 55.
 rect metal4 [expr {$xout - 0.26}] 54.5 [expr {$x6 + 0.2}] 55.0
 
 # NWELL AND TAP
-rect nwell 0.6 52.0 99.95 59.25
-tap nsd nsc 1.0 58.15 99.5 58.75
-rect metal1 0.6 58.05 99.95 58.85
+rect nwell -58.1 52.0 99.95 59.25
+tap nsd nsc -57.7 58.15 99.5 58.75
+rect metal1 -58.5 58.05 99.95 58.85
+
+# OFFSET TRIM
+# Left of x 0, the old edge, where the core's top right was empty: the array
+# over the bottom rail, the switches and inverters in a row above it, the
+# reference under the top rail beside the load.
+
+# contact on a row of width w, and on a gate
+proc sdc {type x y w} {
+    set hc [expr {max(0.085, $w / 2 - 0.18)}]
+    rect locali [expr {$x - 0.085}] [expr {$y - $w / 2 - 0.02}] [expr {$x + 0.085}] [expr {$y + $w / 2 + 0.02}]
+    pad $type $x $y 0.085 $hc
+    pad viali $x $y 0.085 $hc
+    pad metal1 $x $y 0.115 [expr {$w / 2}]
+}
+proc gc {x y} {
+    rect locali [expr {$x - 0.25}] [expr {$y - 0.085}] [expr {$x + 0.25}] [expr {$y + 0.085}]
+    pad pc $x $y 0.085 0.085
+    pad viali $x $y 0.085 0.085
+    pad metal1 $x $y 0.23 0.115
+}
+
+# TRIM ARRAY
+# The 26 diode units (g) and the 62 trim units (0 to 4 for set a's groups, 5
+# to 9 for set b's), W 1 L 8, in four columns of 22 rows. The unit at row r
+# of column c has its twin at row 23 - r of column 5 - c, so every group's
+# centroid is the array's centre, but the two groups of one unit, which are
+# each other's twins beside it. Rows 0 and 23 and an outer column each side
+# are dummies with every terminal on gt, so the poly is one gt plate.
+# Columns 1 and 2 face drains, as do 3 and 4; 2 and 3 face sources either
+# side of a substrate tap.
+set map(1) gg39gg4389g64389gg48gg    ;# rows 1 to 22
+set map(2) 4984279gg4019gg4279349
+set map(3) 9439724gg9154gg9724894
+set map(4) gg84gg98346g9834gg93gg
+set uw 1.0                           ;# unit W
+set lt 8                             ;# trim units' L, the diode's is 8
+set rp 1.27                          ;# row pitch
+set ax -56.7                         ;# left dummy column
+set ay 5.7                           ;# row 0
+set ytop [expr {$ay + 23 * $rp + $uw}]
+set xcol(l) $ax
+set xcol(1) [expr {$ax + 8.85}]     ;# source left, drain right
+set xcol(2) [expr {$ax + 17.7}]     ;# drain left, source right
+set xtap [expr {$ax + 26.98}]
+set xcol(3) [expr {$ax + 27.68}]    ;# source left, drain right
+set xcol(4) [expr {$ax + 36.53}]    ;# drain left, source right
+set xcol(r) [expr {$ax + 45.38}]
+set aw 53.96
+
+# a unit's L: 8 for the diode and the dummies, lt for the trim units
+proc unitl {c r} {
+    if {$c in {l r} || $r == 0 || $r == 23} {
+        return 8
+    }
+    expr {[string index $::map($c) [expr {$r - 1}]] eq "g" ? 8 : $::lt}
+}
+
+# Each row's gate is centred on its diffusion; a column's gates are joined
+# between the rows at the narrower L.
+foreach c {l 1 2 3 4 r} {
+    set x $xcol($c)
+    set xm [expr {$x + 4.29}]
+    for {set r 0} {$r <= 23} {incr r} {
+        set y [expr {$ay + $r * $rp}]
+        rect ndiff $x $y [expr {$x + 8.58}] [expr {$y + $uw}]
+        sdc ndc [expr {$x + 0.145}] [expr {$y + $uw / 2}] $uw
+        sdc ndc [expr {$x + 8.435}] [expr {$y + $uw / 2}] $uw
+        set l [unitl $c $r]
+        rect poly [expr {$xm - $l / 2}] [expr {$y - 0.135}] [expr {$xm + $l / 2}] [expr {$y + $uw + 0.135}]
+        if {$r < 23} {
+            set l [expr {min($l, [unitl $c [expr {$r + 1}]])}]
+            rect poly [expr {$xm - $l / 2}] [expr {$y + $uw}] [expr {$xm + $l / 2}] [expr {$y + $rp}]
+        }
+    }
+    rect poly [expr {$x + 0.29}] [expr {$ay - 0.6}] [expr {$x + 8.29}] $ay
+    rect poly [expr {$x + 0.29}] $ytop [expr {$x + 8.29}] [expr {$ytop + 0.6}]
+}
+
+# gt plate, contacted along a strip below and above the rows
+foreach y [list [expr {$ay - 0.35}] [expr {$ytop + 0.35}]] {
+    rect poly [expr {$ax + 0.29}] [expr {$y - 0.25}] [expr {$ax + $aw - 0.29}] [expr {$y + 0.25}]
+    rect locali [expr {$ax + 0.29}] [expr {$y - 0.15}] [expr {$ax + $aw - 0.29}] [expr {$y + 0.15}]
+    foreach c {l 1 2 3 4 r} {
+        foreach dx {1.5 4.29 7.08} {
+            pad pc [expr {$xcol($c) + $dx}] $y 0.085 0.085
+            pad viali [expr {$xcol($c) + $dx}] $y 0.085 0.085
+        }
+    }
+}
+rect metal1 $ax [expr {$ay - 0.6}] [expr {$xtap - 0.6}] [expr {$ay + 0.1}]
+rect metal1 [expr {$xtap + 0.6}] [expr {$ay - 0.6}] [expr {$ax + $aw}] [expr {$ay + 0.1}]
+rect metal1 $ax [expr {$ytop - 0.1}] [expr {$ax + $aw}] [expr {$ytop + 0.6}]
+
+# dummy columns on gt
+foreach c {l r} {
+    foreach dx {0.145 8.435} {
+        set x [expr {$xcol($c) + $dx}]
+        rect metal1 [expr {$x - 0.115}] [expr {$ay - 0.6}] [expr {$x + 0.115}] [expr {$ytop + 0.6}]
+    }
+}
+
+# VSS: outer sources by met2 over the dummies to the ring, inner sources
+# across the tap, which runs down to the ring
+set y1 [expr {$ay + $rp}]
+set y22 [expr {$ay + 22 * $rp + $uw}]
+foreach x [list [expr {$xcol(1) + 0.145}] [expr {$xcol(4) + 8.435}]] {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y22
+}
+foreach r {2 7 12 17 21} {
+    set y [expr {$ay + $r * $rp + $uw / 2}]
+    via1 [expr {$xcol(1) + 0.145}] $y
+    via1 [expr {$ax - 1.0}] $y
+    rect metal2 [expr {$ax - 1.16}] [expr {$y - 0.16}] [expr {$xcol(1) + 0.305}] [expr {$y + 0.16}]
+    via1 [expr {$xcol(4) + 8.435}] $y
+    via1 [expr {$ax + $aw + 1.0}] $y
+    rect metal2 [expr {$xcol(4) + 8.275}] [expr {$y - 0.16}] [expr {$ax + $aw + 1.16}] [expr {$y + 0.16}]
+}
+tap psd psc [expr {$xtap - 0.3}] [expr {$ay + 0.05}] [expr {$xtap + 0.3}] [expr {$ytop - 0.3}]
+rect metal1 [expr {$xcol(2) + 8.32}] $y1 [expr {$xcol(3) + 0.26}] $y22
+rect metal1 [expr {$xtap - 0.3}] [expr {$ay - 1.4}] [expr {$xtap + 0.3}] [expr {$ay + 0.05}]
+
+# DRAINS
+# A bus a net over each column's gate, gt nearest the drain. Every unit has
+# the same metal1 strap over its gate across all eleven, and one via to its
+# own.
+set nets {g 4 9 3 8 2 7 1 6 0 5}
+foreach net $nets k {0 1 2 3 4 5 6 7 8 9 10} {
+    set bus(1,$net) [expr {$xcol(1) + 7.8 - 0.5 * $k}]
+    set bus(2,$net) [expr {$xcol(2) + 0.78 + 0.5 * $k}]
+    set bus(3,$net) [expr {$xcol(3) + 7.8 - 0.5 * $k}]
+    set bus(4,$net) [expr {$xcol(4) + 0.78 + 0.5 * $k}]
+}
+for {set r 0} {$r <= 23} {incr r} {
+    set y [expr {$ay + $r * $rp + $uw / 2}]
+    foreach c {1 3} {
+        rect metal1 [expr {$xcol($c) + 2.64}] [expr {$y - 0.13}] [expr {$xcol($c) + 8.55}] [expr {$y + 0.13}]
+    }
+    foreach c {2 4} {
+        rect metal1 [expr {$xcol($c) + 0.03}] [expr {$y - 0.13}] [expr {$xcol($c) + 5.94}] [expr {$y + 0.13}]
+    }
+    if {$r == 0 || $r == 23} continue
+    foreach c {1 2 3 4} {
+        via1 $bus($c,[string index $map($c) [expr {$r - 1}]]) $y
+    }
+}
+
+# ARRAY RING
+set rl [expr {$ax - 1.3}]
+set rr [expr {$ax + $aw + 1.3}]
+set rb [expr {$ay - 1.9}]
+set rt [expr {$ytop + 1.9}]
+tap psd psc $rl $rb $rr [expr {$rb + 0.6}]
+tap psd psc $rl [expr {$rt - 0.6}] $rr $rt
+tap psd psc $rl [expr {$rb + 0.6}] [expr {$rl + 0.6}] [expr {$rt - 0.6}]
+tap psd psc [expr {$rr - 0.6}] [expr {$rb + 0.6}] $rr [expr {$rt - 0.6}]
+foreach x [list $rl -42.0 -25.0 [expr {$rr - 0.8}]] {
+    rect metal1 $x 0.8 [expr {$x + 0.8}] $rb
+}
+
+# SWITCHES AND INVERTERS
+# One row: set b's switches, set a's with each inverter over its group's
+# gates, so that TRIMk is one poly line through xsnk, xink and xipk, and the
+# sign's switches between the d1 and d2 risers. Each group leaves the array
+# on its own met3 line under the row.
+set sb -11.0                      ;# set b's switches
+set sa -2.31                      ;# set a's switches
+set yg 46.0                       ;# switches
+set yn [expr {$yg + 1.3}]         ;# inverters' nfets
+set yp [expr {$yn + 1.3}]         ;# inverters' pfets
+set yt5n [expr {$yn + 0.86}]      ;# trim5_n to the sign
+set yptr [expr {$yg - 0.5}]       ;# p
+set yntr [expr {$yg - 1.0}]       ;# n
+set ydd [expr {$yg - 1.6}]        ;# d1 and d2
+foreach net {0 5 1 6 2 7 3 8 4 9} i {0 1 2 3 4 5 6 7 8 9} {
+    set h($net) [expr {$yntr - 0.5 - 0.7 * $i}]
+}
+set h(g) [expr {$ytop + 0.35}]
+foreach k {5 4 3 2 1 0} {
+    set ytrim($k) [expr {$yp + 1.3 + 0.5 * (5 - $k)}]
+}
+proc cx {j} { expr {$::sa + 0.145 + 0.79 * $j} }
+proc gx {i} { expr {$::sa + 0.54 + 0.79 * $i} }
+
+foreach net $nets {
+    foreach c {1 2 3 4} {
+        set x $bus($c,$net)
+        if {$net eq "g"} {
+            set top [expr {$c == 1 ? $rt + 0.59 : $h(g) + 0.16}]
+            rect metal2 [expr {$x - 0.16}] [expr {$ay - 0.51}] [expr {$x + 0.16}] $top
+            via1 $x [expr {$ay - 0.35}]
+            via1 $x $h(g)
+        } else {
+            rect metal2 [expr {$x - 0.16}] [expr {$ay - 0.51}] [expr {$x + 0.16}] [expr {$h($net) + 0.19}]
+            via2 $x $h($net)
+        }
+    }
+}
+
+# contacts down to p, n or the group's line
+proc drop {x net} {
+    global yptr yntr h bus
+    set y [expr {$net eq "p" ? $yptr : $net eq "n" ? $yntr : $h($net)}]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$::yg + 0.21}]
+    via1 $x $y
+    if {$net ne "p" && $net ne "n"} {
+        via2 $x $y
+        rect metal3 [expr {$bus(1,$net) - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    }
+}
+
+# set b: p | xbp0 | gb0 | xbn0 | n | xbn1 | gb1 | xbp1 | p | ... | gb4 | xbn4 | n,
+# xbp gates on VSS, xbn gates on VDD
+rect ndiff $sb $yg [expr {$sb + 8.19}] [expr {$yg + 0.42}]
+foreach j {0 1 2 3 4 5 6 7 8 9 10} net {p 5 n 6 p 7 n 8 p 9 n} {
+    set x [expr {$sb + 0.145 + 0.79 * $j}]
+    sdc ndc $x [expr {$yg + 0.21}] 0.42
+    drop $x $net
+}
+foreach i {0 1 2 3 4 5 6 7 8 9} tie {n p p n n p p n n p} {
+    set x [expr {$sb + 0.54 + 0.79 * $i}]
+    set y [expr {$tie eq "n" ? $yn + 0.21 : $yp + 0.21}]
+    rect poly [expr {$x - 0.25}] [expr {$yg - 0.13}] [expr {$x + 0.25}] [expr {$yg + 0.99}]
+    gc $x [expr {$yg + 0.825}]
+    rect metal1 [expr {$x - 0.115}] [expr {$yg + 0.71}] [expr {$x + 0.115}] $y
+    via1 $x $y
+}
+
+# set a: n | TRIM0 | ga0 | trim0_n | p | trim1_n | ga1 | TRIM1 | n | ... | ga4 | trim4_n | p
+rect ndiff $sa $yg [expr {$sa + 8.19}] [expr {$yg + 0.42}]
+foreach j {0 1 2 3 4 5 6 7 8 9 10} net {n 0 p 1 n 2 p 3 n 4 p} {
+    sdc ndc [cx $j] [expr {$yg + 0.21}] 0.42
+    drop [cx $j] $net
+}
+
+# set a's gates: trimk_n ends over the row, TRIMk runs on up
+foreach i {1 2 5 6 9} {
+    rect poly [expr {[gx $i] - 0.25}] [expr {$yg - 0.13}] [expr {[gx $i] + 0.25}] [expr {$yg + 0.99}]
+    gc [gx $i] [expr {$yg + 0.825}]
+}
+foreach i {0 3 4 7 8} {
+    rect poly [expr {[gx $i] - 0.25}] [expr {$yg - 0.13}] [expr {[gx $i] + 0.25}] [expr {$yp + 0.99}]
+}
+rect poly [expr {[gx 11] - 0.25}] [expr {$yn - 0.13}] [expr {[gx 11] + 0.25}] [expr {$yp + 0.99}]
+
+# inverters: VSS or VDD | TRIM0 | trim0_n, trim1_n | TRIM1 | VSS or VDD |
+# TRIM2 | trim2_n, the same for 3 and 4, VSS or VDD | TRIM5 | trim5_n
+foreach {first last} {0 1 3 5 7 9 11 12} {
+    set x1 [expr {[cx $first] - 0.145}]
+    set x2 [expr {[cx $last] + 0.145}]
+    rect ndiff $x1 $yn $x2 [expr {$yn + 0.42}]
+    rect pdiff $x1 $yp $x2 [expr {$yp + 0.42}]
+    for {set j $first} {$j <= $last} {incr j} {
+        sdc ndc [cx $j] [expr {$yn + 0.21}] 0.42
+        sdc pdc [cx $j] [expr {$yp + 0.21}] 0.42
+    }
+}
+foreach j {0 4 8 11} {
+    via1 [cx $j] [expr {$yn + 0.21}]
+    via1 [cx $j] [expr {$yp + 0.21}]
+}
+rect nwell [expr {$sa - 0.4}] [expr {$yp - 0.35}] [expr {[cx 12] + 0.545}] 52.0
+
+# each inverter's drain, nfet to pfet and down to its switch's gate
+foreach d {1 3 5 7 9} g {1 2 5 6 9} {
+    set x [cx $d]
+    rect metal1 [expr {$x - 0.115}] [expr {$yg + 0.71}] [expr {$x + 0.115}] [expr {$yp + 0.21}]
+    rect metal1 [expr {min($x - 0.115, [gx $g] - 0.23)}] [expr {$yg + 0.71}] \
+        [expr {max($x + 0.115, [gx $g] + 0.23)}] [expr {$yg + 0.94}]
+}
+rect metal1 [expr {[cx 12] - 0.115}] [expr {$yn + 0.21}] [expr {[cx 12] + 0.115}] [expr {$yp + 0.21}]
+via1 [cx 12] $yt5n
+
+# VSS down to the array's ring, VDD on met3 up to the top rail
+set xvss [expr {$sb - 0.6}]
+rect metal2 [expr {$xvss - 0.16}] [expr {$yn + 0.05}] 16.36 [expr {$yn + 0.37}]
+via1 $xvss [expr {$yn + 0.21}]
+rect metal1 [expr {$xvss - 0.115}] [expr {$rt - 0.6}] [expr {$xvss + 0.115}] [expr {$yn + 0.21}]
+set xvdd -7.35
+rect metal2 [expr {$sb + 0.38}] [expr {$yp + 0.05}] [expr {[cx 11] + 0.16}] [expr {$yp + 0.37}]
+via2 $xvdd [expr {$yp + 0.21}]
+rect metal3 [expr {$xvdd - 0.2}] [expr {$yp + 0.21}] [expr {$xvdd + 0.2}] 58.45
+via2 $xvdd 58.45
+via1 $xvdd 58.45
+
+# TRIM inputs, each on its poly line over the pfets
+foreach k {0 1 2 3 4 5} i {0 3 4 7 8 11} {
+    set x [gx $i]
+    gc $x [expr {$yp + 0.825}]
+    rect metal1 [expr {$x - 0.115}] [expr {$yp + 0.71}] [expr {$x + 0.115}] $ytrim($k)
+    via1 $x $ytrim($k)
+    set end [expr {$k == 5 ? $xc + 1.58 : $x}]
+    rect metal2 -58.5 [expr {$ytrim($k) - 0.16}] [expr {$end + 0.16}] [expr {$ytrim($k) + 0.16}]
+}
+rect metal2 [expr {[cx 12] - 0.16}] [expr {$yt5n - 0.16}] [expr {$xc + 0.95}] [expr {$yt5n + 0.16}]
+
+# p and n on to the sign's switches
+rect metal2 [expr {$sb - 0.015}] [expr {$yptr - 0.16}] [expr {$xc + 2.135}] [expr {$yptr + 0.16}]
+rect metal2 [expr {$sb + 1.405}] [expr {$yntr - 0.16}] [expr {$xc + 2.135}] [expr {$yntr + 0.16}]
+
+# SIGN
+# p | trim5_n | d1 | TRIM5 | n and its mirror n | trim5_n | d2 | TRIM5 | p,
+# centred on the pair, so that d1 and d2 have mirrored wiring to their
+# risers; p and n have eight diffusions each, four of them shared
+foreach side {-1 1} {
+    set x0 [expr {$xc + $side * 0.25}]
+    set x1 [expr {$xc + $side * 2.12}]
+    rect ndiff [expr {min($x0, $x1)}] $yg [expr {max($x0, $x1)}] [expr {$yg + 0.42}]
+    foreach dx {0.395 1.185 1.975} y [list $yntr $ydd $yptr] {
+        set x [expr {$xc + $side * $dx}]
+        sdc ndc $x [expr {$yg + 0.21}] 0.42
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yg + 0.21}]
+        via1 $x $y
+    }
+    foreach dx {0.79 1.58} {
+        set x [expr {$xc + $side * $dx}]
+        set y [expr {($side < 0) == ($dx < 1) ? $ytrim(5) : $yt5n}]
+        rect poly [expr {$x - 0.25}] [expr {$yg - 0.13}] [expr {$x + 0.25}] [expr {$yg + 0.99}]
+        gc $x [expr {$yg + 0.825}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yg + 0.71}] [expr {$x + 0.115}] $y
+        via1 $x $y
+    }
+    via2 [expr {$xc + $side * 1.185}] $ydd
+}
+rect metal3 [expr {$xd1 - 0.2}] [expr {$ydd - 0.15}] [expr {$xc - 1.185}] [expr {$ydd + 0.15}]
+rect metal3 [expr {$xc + 1.185}] [expr {$ydd - 0.15}] [expr {$xd2 + 0.2}] [expr {$ydd + 0.15}]
+tap psd psc 15.9 [expr {$yg - 0.1}] 16.5 [expr {$yg + 0.5}]
+rect metal1 16.085 [expr {$yg + 0.5}] 16.315 [expr {$yn + 0.21}]
+via1 16.2 [expr {$yn + 0.21}]
+
+# TRIM REFERENCE
+# Two rows of two in the load's well: xtr4 and xtr3 from gt, xtr1 and xtr2
+# from VDD, joined at the right; gates on d1.
+set xr -44.5
+set yr1 52.5
+set yr2 54.55
+foreach name {xtr4 xtr3 xtr1 xtr2} x [list $xr [expr {$xr + 20.29}] $xr [expr {$xr + 20.29}]] \
+        y [list $yr1 $yr1 $yr2 $yr2] {
+    place $name sky130_fd_pr__pfet_01v8_lvt $x $y w 1 l 20 nf 1 guard 0 topc 1 botc 0
+}
+foreach y [list $yr1 $yr2] {
+    via1 [expr {$xr + 40.905}] [expr {$y + 0.81}]
+}
+rect metal2 [expr {$xr + 40.745}] [expr {$yr1 + 0.65}] [expr {$xr + 41.065}] [expr {$yr2 + 0.97}]
+rect metal1 [expr {$xr - 0.4}] [expr {$yr2 + 0.6}] [expr {$xr + 0.44}] [expr {$yr2 + 0.9}]
+rect metal1 [expr {$xr - 0.4}] [expr {$yr2 + 0.6}] [expr {$xr - 0.17}] 58.1
+foreach x [list [expr {$xr + 10.0}] [expr {$xr + 30.29}]] {
+    via1 $x [expr {$yr1 + 1.63}]
+    via1 $x [expr {$yr2 + 1.63}]
+    rect metal2 [expr {$x - 0.16}] [expr {$yr1 + 1.47}] [expr {$x + 0.16}] [expr {$d1bus + 0.16}]
+}
+rect metal2 [expr {$xr + 9.84}] [expr {$d1bus - 0.16}] [expr {$xd1 - 0.19}] [expr {$d1bus + 0.16}]
+
+# gt from xtr4 under the reference and down to column 1's gt bus
+set xgt [expr {$xr + 0.325}]
+rect metal1 [expr {$xgt - 0.115}] 52.2 [expr {$xgt + 0.115}] [expr {$yr1 + 0.5}]
+rect metal1 [expr {$xgt - 0.115}] 52.2 [expr {$bus(1,g) + 0.115}] 52.43
+rect metal1 [expr {$bus(1,g) - 0.115}] [expr {$rt + 0.43}] [expr {$bus(1,g) + 0.115}] 52.43
+via1 $bus(1,g) [expr {$rt + 0.43}]
 
 # PORTS
 set ports [list \
@@ -271,7 +629,13 @@ set ports [list \
     INP metal3 $xinp 0.4 \
     INN metal3 $xinn 0.4 \
     OUT metal4 $xout 30.0 \
-    NBIAS metal2 0.3 3.175]
+    NBIAS metal2 -58.4 3.175 \
+    TRIM5 metal2 -58.4 $ytrim(5) \
+    TRIM4 metal2 -58.4 $ytrim(4) \
+    TRIM3 metal2 -58.4 $ytrim(3) \
+    TRIM2 metal2 -58.4 $ytrim(2) \
+    TRIM1 metal2 -58.4 $ytrim(1) \
+    TRIM0 metal2 -58.4 $ytrim(0)]
 pins $ports 0.1
 
 select top cell

@@ -22,7 +22,8 @@ proc place {cell name x y {mirror 0}} {
 # The MIM array sits in the lower left with its HOLD bar along its top edge.
 # The buffer is mirrored above it, so INP lands over the bar and NBIAS and INN
 # face the right column. The switch and the input gate sit in that column at
-# the bar's height, the switch first, so HOLD leaves it close to the bar.
+# the bar's height, the switch first, so HOLD leaves it close to the bar. The
+# buffer's trim fills the top right, over the bias, its pins facing right.
 set xsw 84.5
 set ysw 71.625
 set xin [expr {$xsw + 10.9}]
@@ -61,7 +62,7 @@ set edge 0.125
 set floor [expr {$bottom - $edge}]
 set ceiling [expr {$top + $edge}]
 
-# in the buffer's own coordinates
+# in the buffer's own coordinates; its trim runs to x -58.5
 proc bx {x} { expr {99.95 - $x} }
 proc by {y} { expr {$::buf0 + $y} }
 
@@ -137,25 +138,30 @@ rect metal1 [expr {$xsw + 5.3}] [expr {$ysw + 4.5}] [expr {$xin + 0.2}] [expr {$
 rect metal1 94.5 $bottom 95.5 [expr {$ysw + 0.3}]
 
 # VDD
-# The row's rail runs on into the bias's top rail. A met3 trunk rises from it
-# beside the buffer to the buffer's top rail and on to the pin.
+# The row's rail runs on into the bias's top rail. A met3 trunk leaves it east
+# between the bias and the buffer, rises right of the trim to the buffer's
+# top rail and runs back along it to the pin, over the trim's own VDD riser.
 set xvdd 107.3
 set yvdd [expr {$ysw + 4.75}]
 rect metal1 [expr {$xin + 10.0}] [expr {$ysw + 4.5}] [expr {$xbias + 1.0}] [expr {$ysw + 5.0}]
 via1 $xvdd $yvdd
 via2 $xvdd $yvdd
 set ytop [by 58.45]
-rect metal3 [expr {$xvdd - 0.3}] $yvdd [expr {$xvdd + 0.3}] $ceiling
-rect metal3 98.8 [expr {$ytop - 0.3}] $xvdd [expr {$ytop + 0.3}]
+set yvlow [expr {$ybuf - 0.9}]
+set xvr 161.0
+rect metal3 [expr {$xvdd - 0.3}] $yvdd [expr {$xvdd + 0.3}] [expr {$yvlow + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$yvlow + 0.3}]
+rect metal3 [expr {$xvr - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
+rect metal3 98.8 [expr {$ytop - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] $ytop [expr {$xvdd + 0.3}] $ceiling
 via2 99.1 $ytop
 via1 99.1 $ytop
 
 # NBIAS
-# From the bias's top edge up and west into the buffer's sink gates.
+# From the bias's top edge up into the buffer's NBIAS line along its bottom.
 set xnb [expr {$xbias + $bias_nbias}]
 set ynb [by 3.175]
 rect metal2 [expr {$xnb - 0.16}] $yrail [expr {$xnb + 0.16}] [expr {$ynb + 0.16}]
-rect metal2 [bx 0.5] [expr {$ynb - 0.16}] [expr {$xnb + 0.16}] [expr {$ynb + 0.16}]
 
 # the bias's bottom rail to the core ring
 foreach dx {2.0 12.0} {
@@ -191,6 +197,15 @@ foreach x {10.0 30.0 50.0 70.0} {
     rect metal1 $x [expr {$bottom + 0.3}] [expr {$x + 1.0}] -1.2
 }
 
+# TRIM
+# Straight out east on met2 from the buffer's pins, at the buffer's own y,
+# far from HOLD.
+set xedge [expr {$right + $edge}]
+set trims {TRIM5 49.9 TRIM4 50.4 TRIM3 50.9 TRIM2 51.4 TRIM1 51.9 TRIM0 52.4}
+foreach {name y} $trims {
+    rect metal2 [bx 58.5] [expr {[by $y] - 0.16}] $xedge [expr {[by $y] + 0.16}]
+}
+
 # PORTS
 set xvss 40.0
 rect metal1 [expr {$xvss - 1.0}] $floor [expr {$xvss + 1.0}] [expr {$bottom + $band}]
@@ -208,6 +223,12 @@ foreach {name layer x hw y} $ports {
     set inner [expr {$y == $floor ? $y + 0.4 : $y - 0.4}]
     box [expr {$x - $hw}]um [expr {min($y, $inner)}]um [expr {$x + $hw}]um [expr {max($y, $inner)}]um
     label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $n
+    incr n
+}
+foreach {name y} $trims {
+    box [expr {$xedge - 0.4}]um [expr {[by $y] - 0.16}]um ${xedge}um [expr {[by $y] + 0.16}]um
+    label $name FreeSans 0.5um 0 0 0 c metal2
     port make $n
     incr n
 }

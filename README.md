@@ -154,11 +154,11 @@ cap low 8.90 pF against the capacitor row's 8.8 pF.
 
 The core, olosh_core, is 168.4 × 143.0 um (24,069 um², signoff's area of
 the drawn layout); the bias grew from 36.0 to 55.2 um wide for its longer
-resistor, and the core's top right is empty. Its six pins lie on its
-boundary where they were; x is the pin's centre from the core's lower-left
-corner:
+resistor, and the buffer's offset trim fills the core's top right. Its
+twelve pins lie on its boundary, the first six where they were; x, or y on
+the right edge, is the pin's centre from the core's lower-left corner:
 
-| Pin | Metal | Edge | x (um) | Width (um) |
+| Pin | Metal | Edge | x or y (um) | Width (um) |
 |---|---|---|---|---|
 | VDD | metal3 | top | 110.755 | 0.6 |
 | VSS | metal1 | bottom | 43.455 | 2.0 |
@@ -166,9 +166,15 @@ corner:
 | OUT | metal4 | top | 6.675 | 0.52 |
 | SMP | metal2 | bottom | 87.505 | 0.3 |
 | TIE | metal2 | bottom | 86.705 | 0.3 |
+| TRIM5 | metal2 | right | 131.88 | 0.32 |
+| TRIM4 | metal2 | right | 132.38 | 0.32 |
+| TRIM3 | metal2 | right | 132.88 | 0.32 |
+| TRIM2 | metal2 | right | 133.38 | 0.32 |
+| TRIM1 | metal2 | right | 133.88 | 0.32 |
+| TRIM0 | metal2 | right | 134.38 | 0.32 |
 
 `make lef` writes its abstract, build/lef/olosh_core.lef, with Magic (SIZE
-168.385 BY 142.960, six pins, every other piece of metal under OBS). The
+168.385 BY 142.960, twelve pins, every other piece of metal under OBS). The
 largest switching net's coupling to HOLD in the core's extraction is
 0.0937 fF, from gp, Mp's gate, almost all of it inside the hold switch cell;
 SMP gives 0.0053 fF and every other switching net none (row hold_coupling,
@@ -191,7 +197,7 @@ cell at the four corners:
 | signoff/olosh_core.toml | held output minus input, vin 0.9 and 1.2 V, nominal devices | within ±12 mV | 0.61 mV, ff_hot, vin 1.2 V |
 | signoff/olosh_core.toml | largest switching net's coupling to HOLD | at most 0.1 fF | 0.0937 fF, gp |
 
-The core's configuration also checks its LEF (six pins, size, and no metal
+The core's configuration also checks its LEF (twelve pins, size, and no metal
 outside a pin or an obstruction). The input gate's row is a project row:
 its leakage flows through the tie gate in hold, and the drop it makes
 there enters Mp's offset.
