@@ -537,7 +537,7 @@ via1 [cx 12] $yt5n
 
 # VSS down to the array's ring, VDD on met3 up to the top rail
 set xvss [expr {$sb - 0.6}]
-rect metal2 [expr {$xvss - 0.16}] [expr {$yn + 0.05}] 16.36 [expr {$yn + 0.37}]
+rect metal2 [expr {$xvss - 0.16}] [expr {$yn + 0.05}] [expr {$xd2 + 0.86}] [expr {$yn + 0.37}]
 via1 $xvss [expr {$yn + 0.21}]
 rect metal1 [expr {$xvss - 0.115}] [expr {$rt - 0.6}] [expr {$xvss + 0.115}] [expr {$yn + 0.21}]
 set xvdd -7.35
@@ -553,14 +553,15 @@ foreach k {0 1 2 3 4 5} i {0 3 4 7 8 11} {
     gc $x [expr {$yp + 0.825}]
     rect metal1 [expr {$x - 0.115}] [expr {$yp + 0.71}] [expr {$x + 0.115}] $ytrim($k)
     via1 $x $ytrim($k)
-    set end [expr {$k == 5 ? $xc + 1.58 : $x}]
+    set end [expr {$k == 5 ? $xd2 + 0.7 : $x}]
     rect metal2 -58.5 [expr {$ytrim($k) - 0.16}] [expr {$end + 0.16}] [expr {$ytrim($k) + 0.16}]
 }
-rect metal2 [expr {[cx 12] - 0.16}] [expr {$yt5n - 0.16}] [expr {$xc + 0.95}] [expr {$yt5n + 0.16}]
+rect metal2 [expr {[cx 12] - 0.16}] [expr {$yt5n - 0.16}] [expr {$xd2 + 0.86}] [expr {$yt5n + 0.16}]
 
-# p and n on to the sign's switches
-rect metal2 [expr {$sb - 0.015}] [expr {$yptr - 0.16}] [expr {$xc + 2.135}] [expr {$yptr + 0.16}]
-rect metal2 [expr {$sb + 1.405}] [expr {$yntr - 0.16}] [expr {$xc + 2.135}] [expr {$yntr + 0.16}]
+# p and n on to the sign's switches. These, VSS, trim5_n and TRIM5 run on
+# past the d2 riser, so that d1 and d2 cross the same lines.
+rect metal2 [expr {$sb - 0.015}] [expr {$yptr - 0.16}] [expr {$xd2 + 0.86}] [expr {$yptr + 0.16}]
+rect metal2 [expr {$sb + 1.405}] [expr {$yntr - 0.16}] [expr {$xd2 + 0.86}] [expr {$yntr + 0.16}]
 
 # SIGN
 # p | trim5_n | d1 | TRIM5 | n and its mirror n | trim5_n | d2 | TRIM5 | p,
@@ -596,8 +597,8 @@ via1 16.2 [expr {$yn + 0.21}]
 # Two rows of two in the load's well: xtr4 and xtr3 from gt, xtr1 and xtr2
 # from VDD, joined at the right; gates on d1.
 set xr -44.5
-set yr1 52.5
-set yr2 54.55
+set yr1 53.0
+set yr2 55.05
 foreach name {xtr4 xtr3 xtr1 xtr2} x [list $xr [expr {$xr + 20.29}] $xr [expr {$xr + 20.29}]] \
         y [list $yr1 $yr1 $yr2 $yr2] {
     place $name sky130_fd_pr__pfet_01v8_lvt $x $y w 1 l 20 nf 1 guard 0 topc 1 botc 0

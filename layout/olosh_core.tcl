@@ -203,7 +203,7 @@ foreach x {10.0 30.0 50.0 70.0} {
 set xedge [expr {$right + $edge}]
 set trims {TRIM5 49.9 TRIM4 50.4 TRIM3 50.9 TRIM2 51.4 TRIM1 51.9 TRIM0 52.4}
 foreach {name y} $trims {
-    rect metal2 [bx 58.5] [expr {[by $y] - 0.16}] $xedge [expr {[by $y] + 0.16}]
+    rect metal2 [bx -58.3] [expr {[by $y] - 0.16}] $xedge [expr {[by $y] + 0.16}]
 }
 
 # PORTS
