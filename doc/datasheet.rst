@@ -162,9 +162,8 @@ sequencer is rtl/olosh_sequencer.sv, and its smp and tie drive SMP and TIE.
      - sample and hold phases, never high together, one cycle apart
 
 The drawn core is 168.4 by 143.0 um (24,069 um²). Its twelve pins lie on
-its boundary, each a labelled strip of metal that reaches the edge; the
-position is the strip's centre from the core's lower-left corner, x on the
-top and bottom edges and y on the right, as the LEF gives it:
+its boundary, each a labelled strip of metal that reaches the edge; x is the
+strip's centre from the core's lower-left corner, as the LEF gives it:
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +171,7 @@ top and bottom edges and y on the right, as the LEF gives it:
    * - Pin
      - Metal
      - Edge
-     - x or y (um)
+     - x (um)
      - Width (um)
    * - VDD
      - metal3
@@ -205,35 +204,35 @@ top and bottom edges and y on the right, as the LEF gives it:
      - 86.705
      - 0.3
    * - TRIM5
-     - metal2
-     - right
-     - 131.88
-     - 0.32
+     - metal3
+     - top
+     - 96.485
+     - 0.4
    * - TRIM4
-     - metal2
-     - right
-     - 132.38
-     - 0.32
+     - metal3
+     - top
+     - 98.855
+     - 0.4
    * - TRIM3
-     - metal2
-     - right
-     - 132.88
-     - 0.32
+     - metal3
+     - top
+     - 99.645
+     - 0.4
    * - TRIM2
-     - metal2
-     - right
-     - 133.38
-     - 0.32
+     - metal3
+     - top
+     - 102.015
+     - 0.4
    * - TRIM1
-     - metal2
-     - right
-     - 133.88
-     - 0.32
+     - metal3
+     - top
+     - 102.805
+     - 0.4
    * - TRIM0
-     - metal2
-     - right
-     - 134.38
-     - 0.32
+     - metal3
+     - top
+     - 105.175
+     - 0.4
 
 ``make lef`` writes the abstract, build/lef/olosh_core.lef, with Magic from
 the core's GDS: SIZE 168.385 BY 142.960 with ORIGIN 3.455 3.455 (the p-tap
@@ -799,9 +798,10 @@ Layout
 
    olosh_buffer: the pair ABBA over BAAB and the load ABBA, each with
    dummies, Cc as four MIM units. At the left, the trim: its 88 units in
-   four columns round a substrate tap, common-centroid, in a ring of
-   dummies; the switches and inverters in a row above, the sign's switches
-   centred between the d1 and d2 risers; the reference beside the load.
+   four columns round a substrate tap, common-centroid, in a ring of VSS
+   dummies, their gates under a VSS metal1 sheet; the switches and
+   inverters in a row above, the sign's switches centred between the d1 and
+   d2 risers; the reference beside the load.
 
 .. figure:: layout_olosh_input_gate.png
 
@@ -823,8 +823,8 @@ Layout
    olosh_core: the five cells placed as subcells and wired by painted
    boxes. HOLD is one metal4 run from the capacitor's bar to Mp's drain,
    over a metal3 VSS sheet with VSS metal4 on both sides; a p-tap ring on
-   VSS runs round the core. The buffer's trim fills the top right, its six
-   pins out east on metal2.
+   VSS runs round the core. The buffer's trim fills the top right; its six
+   pins rise on metal3 from the buffer's top edge.
 
 Limitations
 -----------

@@ -290,19 +290,19 @@ proc gc {x y} {
 # of column c has its twin at row 23 - r of column 5 - c, so every group's
 # centroid is the array's centre, but the two groups of one unit, which are
 # each other's twins beside it. Rows 0 and 23 and an outer column each side
-# are dummies with every terminal on gt, so the poly is one gt plate.
-# Columns 1 and 2 face drains, as do 3 and 4; 2 and 3 face sources either
-# side of a substrate tap.
+# are dummies on VSS, every terminal. Each column's active gates are one gt
+# band, contacted in a wider gap between rows 11 and 12, where twins face
+# each other. Columns 1 and 2 face drains, as do 3 and 4; 2 and 3 face
+# sources either side of a substrate tap.
 set map(1) gg39gg4389g64389gg48gg    ;# rows 1 to 22
-set map(2) 4984279gg4019gg4279349
-set map(3) 9439724gg9154gg9724894
+set map(2) 4984279gg4109gg4279349
+set map(3) 9439724gg9514gg9724894
 set map(4) gg84gg98346g9834gg93gg
 set uw 1.0                           ;# unit W
 set lt 8                             ;# trim units' L, the diode's is 8
 set rp 1.27                          ;# row pitch
 set ax -56.7                         ;# left dummy column
-set ay 5.7                           ;# row 0
-set ytop [expr {$ay + 23 * $rp + $uw}]
+set ay 4.9                           ;# row 0
 set xcol(l) $ax
 set xcol(1) [expr {$ax + 8.85}]     ;# source left, drain right
 set xcol(2) [expr {$ax + 17.7}]     ;# drain left, source right
@@ -312,6 +312,17 @@ set xcol(4) [expr {$ax + 36.53}]    ;# drain left, source right
 set xcol(r) [expr {$ax + 45.38}]
 set aw 53.96
 
+# rows: the dummy rows 0.5 um off for their own gates, the middle gap 0.64
+proc rowy {r} {
+    if {$r == 0} {
+        return $::ay
+    }
+    set y [expr {$::ay + 1.5 + (min($r, 22) - 1) * 1.27 + ($r >= 12) * 0.37}]
+    expr {$y + ($r == 23) * 1.5}
+}
+set ytop [expr {[rowy 23] + $uw}]
+set ygap [expr {[rowy 11] + $uw + 0.32}]
+
 # a unit's L: 8 for the diode and the dummies, lt for the trim units
 proc unitl {c r} {
     if {$c in {l r} || $r == 0 || $r == 23} {
@@ -320,28 +331,34 @@ proc unitl {c r} {
     expr {[string index $::map($c) [expr {$r - 1}]] eq "g" ? 8 : $::lt}
 }
 
-# Each row's gate is centred on its diffusion; a column's gates are joined
-# between the rows at the narrower L.
+# Each row's gate is centred on its diffusion; a column's active gates are
+# joined between the rows at the narrower L. Dummy gates run out to a VSS
+# poly strip below and above the rows.
 foreach c {l 1 2 3 4 r} {
     set x $xcol($c)
     set xm [expr {$x + 4.29}]
     for {set r 0} {$r <= 23} {incr r} {
-        set y [expr {$ay + $r * $rp}]
+        set y [rowy $r]
         rect ndiff $x $y [expr {$x + 8.58}] [expr {$y + $uw}]
         sdc ndc [expr {$x + 0.145}] [expr {$y + $uw / 2}] $uw
         sdc ndc [expr {$x + 8.435}] [expr {$y + $uw / 2}] $uw
         set l [unitl $c $r]
         rect poly [expr {$xm - $l / 2}] [expr {$y - 0.135}] [expr {$xm + $l / 2}] [expr {$y + $uw + 0.135}]
-        if {$r < 23} {
+        if {$r >= 1 && $r < 22} {
             set l [expr {min($l, [unitl $c [expr {$r + 1}]])}]
-            rect poly [expr {$xm - $l / 2}] [expr {$y + $uw}] [expr {$xm + $l / 2}] [expr {$y + $rp}]
+            rect poly [expr {$xm - $l / 2}] [expr {$y + $uw}] [expr {$xm + $l / 2}] [rowy [expr {$r + 1}]]
         }
     }
-    rect poly [expr {$x + 0.29}] [expr {$ay - 0.6}] [expr {$x + 8.29}] $ay
-    rect poly [expr {$x + 0.29}] $ytop [expr {$x + 8.29}] [expr {$ytop + 0.6}]
+    if {$c in {l r}} {
+        rect poly [expr {$x + 0.29}] [expr {$ay - 0.6}] [expr {$x + 8.29}] [expr {$ytop + 0.6}]
+    } else {
+        rect poly [expr {$x + 0.29}] [expr {$ay - 0.6}] [expr {$x + 8.29}] $ay
+        rect poly [expr {$x + 0.29}] $ytop [expr {$x + 8.29}] [expr {$ytop + 0.6}]
+    }
 }
 
-# gt plate, contacted along a strip below and above the rows
+# VSS poly strips for the dummy gates, under a VSS sheet of metal1 that
+# joins the ring, every dummy contact and the sources
 foreach y [list [expr {$ay - 0.35}] [expr {$ytop + 0.35}]] {
     rect poly [expr {$ax + 0.29}] [expr {$y - 0.25}] [expr {$ax + $aw - 0.29}] [expr {$y + 0.25}]
     rect locali [expr {$ax + 0.29}] [expr {$y - 0.15}] [expr {$ax + $aw - 0.29}] [expr {$y + 0.15}]
@@ -352,62 +369,74 @@ foreach y [list [expr {$ay - 0.35}] [expr {$ytop + 0.35}]] {
         }
     }
 }
-rect metal1 $ax [expr {$ay - 0.6}] [expr {$xtap - 0.6}] [expr {$ay + 0.1}]
-rect metal1 [expr {$xtap + 0.6}] [expr {$ay - 0.6}] [expr {$ax + $aw}] [expr {$ay + 0.1}]
-rect metal1 $ax [expr {$ytop - 0.1}] [expr {$ax + $aw}] [expr {$ytop + 0.6}]
-
-# dummy columns on gt
+rect metal1 $ax [expr {$ay - 1.6}] [expr {$ax + $aw}] [expr {$ay + 0.1}]
+rect metal1 $ax [expr {$ytop - 0.1}] [expr {$ax + $aw}] [expr {$ytop + 1.6}]
 foreach c {l r} {
     foreach dx {0.145 8.435} {
         set x [expr {$xcol($c) + $dx}]
-        rect metal1 [expr {$x - 0.115}] [expr {$ay - 0.6}] [expr {$x + 0.115}] [expr {$ytop + 0.6}]
+        rect metal1 [expr {$x - 0.115}] $ay [expr {$x + 0.115}] $ytop
     }
 }
-
-# VSS: outer sources by met2 over the dummies to the ring, inner sources
-# across the tap, which runs down to the ring
-set y1 [expr {$ay + $rp}]
-set y22 [expr {$ay + 22 * $rp + $uw}]
 foreach x [list [expr {$xcol(1) + 0.145}] [expr {$xcol(4) + 8.435}]] {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y22
+    rect metal1 [expr {$x - 0.115}] $ay [expr {$x + 0.115}] $ytop
 }
-foreach r {2 7 12 17 21} {
-    set y [expr {$ay + $r * $rp + $uw / 2}]
-    via1 [expr {$xcol(1) + 0.145}] $y
-    via1 [expr {$ax - 1.0}] $y
-    rect metal2 [expr {$ax - 1.16}] [expr {$y - 0.16}] [expr {$xcol(1) + 0.305}] [expr {$y + 0.16}]
-    via1 [expr {$xcol(4) + 8.435}] $y
-    via1 [expr {$ax + $aw + 1.0}] $y
-    rect metal2 [expr {$xcol(4) + 8.275}] [expr {$y - 0.16}] [expr {$ax + $aw + 1.16}] [expr {$y + 0.16}]
-}
-tap psd psc [expr {$xtap - 0.3}] [expr {$ay + 0.05}] [expr {$xtap + 0.3}] [expr {$ytop - 0.3}]
-rect metal1 [expr {$xcol(2) + 8.32}] $y1 [expr {$xcol(3) + 0.26}] $y22
-rect metal1 [expr {$xtap - 0.3}] [expr {$ay - 1.4}] [expr {$xtap + 0.3}] [expr {$ay + 0.05}]
+tap psd psc [expr {$xtap - 0.3}] [expr {$ay + 0.05}] [expr {$xtap + 0.3}] [expr {$ytop - 0.05}]
+rect metal1 [expr {$xcol(2) + 8.32}] $ay [expr {$xcol(3) + 0.26}] $ytop
 
 # DRAINS
-# A bus a net over each column's gate, gt nearest the drain. Every unit has
-# the same metal1 strap over its gate across all eleven, and one via to its
-# own.
-set nets {g 4 9 3 8 2 7 1 6 0 5}
-foreach net $nets k {0 1 2 3 4 5 6 7 8 9 10} {
-    set bus(1,$net) [expr {$xcol(1) + 7.8 - 0.5 * $k}]
-    set bus(2,$net) [expr {$xcol(2) + 0.78 + 0.5 * $k}]
-    set bus(3,$net) [expr {$xcol(3) + 7.8 - 0.5 * $k}]
-    set bus(4,$net) [expr {$xcol(4) + 0.78 + 0.5 * $k}]
+# A metal1 sheet on VSS covers each column's gates, so that the group nodes,
+# whose steps at every code would kick the slow gt plate, see VSS instead.
+# Over it each unit's drain runs on a met2 strap to its own met3 bus, gt
+# nearest the drain, a place left empty beside it, then the groups from the
+# largest, set b's first, which never switches; a bus is drawn only
+# in the columns that hold its net, from its lowest unit up. The gt band's
+# contacts sit in a gap in the sheet between rows 11 and 12, on metal1 to
+# their column's gt bus; the four buses are joined on met4 over the gap, away
+# from the straps.
+set nets {g 9 4 8 3 7 2 6 1 5 0}
+foreach net $nets k {0 2 3 4 5 6 7 8 9 10 11} {
+    set bus(1,$net) [expr {$xcol(1) + 7.8 - 0.7 * $k}]
+    set bus(2,$net) [expr {$xcol(2) + 0.78 + 0.7 * $k}]
+    set bus(3,$net) [expr {$xcol(3) + 7.8 - 0.7 * $k}]
+    set bus(4,$net) [expr {$xcol(4) + 0.78 + 0.7 * $k}]
 }
-for {set r 0} {$r <= 23} {incr r} {
-    set y [expr {$ay + $r * $rp + $uw / 2}]
-    foreach c {1 3} {
-        rect metal1 [expr {$xcol($c) + 2.64}] [expr {$y - 0.13}] [expr {$xcol($c) + 8.55}] [expr {$y + 0.13}]
+foreach c {1 2 3 4} {
+    for {set r 22} {$r >= 1} {incr r -1} {
+        set low($c,[string index $map($c) [expr {$r - 1}]]) $r
     }
-    foreach c {2 4} {
-        rect metal1 [expr {$xcol($c) + 0.03}] [expr {$y - 0.13}] [expr {$xcol($c) + 5.94}] [expr {$y + 0.13}]
-    }
-    if {$r == 0 || $r == 23} continue
+    set low($c,g) [expr {min($low($c,g), 11)}]
+}
+foreach c {1 2 3 4} {
+    set x1 [expr {$xcol($c) + ($c % 2 ? 0.03 : 0.59)}]
+    set x2 [expr {$xcol($c) + ($c % 2 ? 7.99 : 8.55)}]
+    rect metal1 $x1 [rowy 1] $x2 [expr {[rowy 11] + 0.87}]
+    rect metal1 $x1 [expr {[rowy 12] + 0.13}] $x2 [expr {[rowy 22] + $uw}]
+}
+for {set r 1} {$r <= 22} {incr r} {
+    set y [expr {[rowy $r] + $uw / 2}]
     foreach c {1 2 3 4} {
-        via1 $bus($c,[string index $map($c) [expr {$r - 1}]]) $y
+        set x $bus($c,[string index $map($c) [expr {$r - 1}]])
+        set xd [expr {$xcol($c) + ($c % 2 ? 8.435 : 0.145)}]
+        via1 $xd $y
+        rect metal2 [expr {min($x, $xd)}] [expr {$y - 0.13}] [expr {max($x, $xd)}] [expr {$y + 0.13}]
+        via2 $x $y
     }
 }
+foreach c {1 2 3 4} {
+    set xm [expr {$xcol($c) + 4.29}]
+    rect locali [expr {$xm - 1.165}] [expr {$ygap - 0.085}] [expr {$xm + 1.165}] [expr {$ygap + 0.085}]
+    foreach dx {-1.0 0 1.0} {
+        pad pc [expr {$xm + $dx}] $ygap 0.085 0.085
+        pad viali [expr {$xm + $dx}] $ygap 0.085 0.085
+    }
+    set xb $bus($c,g)
+    rect metal1 [expr {min($xm - 1.145, $xb - 0.16)}] [expr {$ygap - 0.115}] \
+        [expr {max($xm + 1.145, $xb + 0.16)}] [expr {$ygap + 0.115}]
+    via1 $xb $ygap
+    via2 $xb $ygap
+    via3 $xb $ygap
+}
+rect metal4 $bus(1,g) [expr {$ygap - 0.2}] $bus(4,g) [expr {$ygap + 0.2}]
 
 # ARRAY RING
 set rl [expr {$ax - 1.3}]
@@ -429,33 +458,30 @@ foreach x [list $rl -42.0 -25.0 [expr {$rr - 0.8}]] {
 # on its own met3 line under the row.
 set sb -11.0                      ;# set b's switches
 set sa -2.31                      ;# set a's switches
-set yg 46.0                       ;# switches
+set yg 46.6                       ;# switches
 set yn [expr {$yg + 1.3}]         ;# inverters' nfets
 set yp [expr {$yn + 1.3}]         ;# inverters' pfets
 set yt5n [expr {$yn + 0.86}]      ;# trim5_n to the sign
 set yptr [expr {$yg - 0.5}]       ;# p
-set yntr [expr {$yg - 1.0}]       ;# n
-set ydd [expr {$yg - 1.6}]        ;# d1 and d2
+set yntr [expr {$yg - 1.7}]       ;# n, apart from p
+set ydd [expr {$yg - 2.3}]        ;# d1 and d2
 foreach net {0 5 1 6 2 7 3 8 4 9} i {0 1 2 3 4 5 6 7 8 9} {
-    set h($net) [expr {$yntr - 0.5 - 0.7 * $i}]
+    set h($net) [expr {$yntr - 0.8 - 0.65 * $i}]
 }
-set h(g) [expr {$ytop + 0.35}]
-foreach k {5 4 3 2 1 0} {
-    set ytrim($k) [expr {$yp + 1.3 + 0.5 * (5 - $k)}]
-}
+set ytrim(5) [expr {$yp + 0.825}] ;# TRIM5 to the sign, level with its input
 proc cx {j} { expr {$::sa + 0.145 + 0.79 * $j} }
 proc gx {i} { expr {$::sa + 0.54 + 0.79 * $i} }
 
 foreach net $nets {
     foreach c {1 2 3 4} {
+        if {![info exists low($c,$net)]} continue
         set x $bus($c,$net)
+        set y0 [expr {[rowy $low($c,$net)] + $uw / 2 - 0.19}]
         if {$net eq "g"} {
-            set top [expr {$c == 1 ? $rt + 0.59 : $h(g) + 0.16}]
-            rect metal2 [expr {$x - 0.16}] [expr {$ay - 0.51}] [expr {$x + 0.16}] $top
-            via1 $x [expr {$ay - 0.35}]
-            via1 $x $h(g)
+            set top [expr {$c == 1 ? $yp - 1.81 : [rowy 22] + $uw}]
+            rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $top
         } else {
-            rect metal2 [expr {$x - 0.16}] [expr {$ay - 0.51}] [expr {$x + 0.16}] [expr {$h($net) + 0.19}]
+            rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] [expr {$h($net) + 0.19}]
             via2 $x $h($net)
         }
     }
@@ -463,13 +489,15 @@ foreach net $nets {
 
 # contacts down to p, n or the group's line
 proc drop {x net} {
-    global yptr yntr h bus
+    global yptr yntr h bus low
     set y [expr {$net eq "p" ? $yptr : $net eq "n" ? $yntr : $h($net)}]
     rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$::yg + 0.21}]
     via1 $x $y
     if {$net ne "p" && $net ne "n"} {
-        via2 $x $y
-        rect metal3 [expr {$bus(1,$net) - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+        foreach c {1 2 3 4} {
+            if {[info exists low($c,$net)]} break
+        }
+        rect metal2 [expr {$bus($c,$net) - 0.19}] [expr {$y - 0.1}] [expr {$x + 0.16}] [expr {$y + 0.1}]
     }
 }
 
@@ -547,21 +575,26 @@ rect metal3 [expr {$xvdd - 0.2}] [expr {$yp + 0.21}] [expr {$xvdd + 0.2}] 58.45
 via2 $xvdd 58.45
 via1 $xvdd 58.45
 
-# TRIM inputs, each on its poly line over the pfets
+# TRIM inputs, each on its poly line over the pfets, straight down on met3
+# from the top edge, so that no TRIM line crosses gt or runs along d1; TRIM5
+# on to the sign on met2
 foreach k {0 1 2 3 4 5} i {0 3 4 7 8 11} {
     set x [gx $i]
-    gc $x [expr {$yp + 0.825}]
-    rect metal1 [expr {$x - 0.115}] [expr {$yp + 0.71}] [expr {$x + 0.115}] $ytrim($k)
-    via1 $x $ytrim($k)
-    set end [expr {$k == 5 ? $xd2 + 0.7 : $x}]
-    rect metal2 -58.5 [expr {$ytrim($k) - 0.16}] [expr {$end + 0.16}] [expr {$ytrim($k) + 0.16}]
+    set y [expr {$yp + 0.825}]
+    gc $x $y
+    via1 $x $y
+    via2 $x $y
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] 59.25
+    set xtrim($k) $x
 }
+rect metal2 [expr {[gx 11] - 0.16}] [expr {$ytrim(5) - 0.16}] [expr {$xd2 + 0.86}] [expr {$ytrim(5) + 0.16}]
 rect metal2 [expr {[cx 12] - 0.16}] [expr {$yt5n - 0.16}] [expr {$xd2 + 0.86}] [expr {$yt5n + 0.16}]
 
-# p and n on to the sign's switches. These, VSS, trim5_n and TRIM5 run on
-# past the d2 riser, so that d1 and d2 cross the same lines.
-rect metal2 [expr {$sb - 0.015}] [expr {$yptr - 0.16}] [expr {$xd2 + 0.86}] [expr {$yptr + 0.16}]
-rect metal2 [expr {$sb + 1.405}] [expr {$yntr - 0.16}] [expr {$xd2 + 0.86}] [expr {$yntr + 0.16}]
+# p and n on to the sign's switches, narrow and apart: either node can carry
+# a single unit's current. VSS, trim5_n and TRIM5 run on past the d2 riser,
+# so that d1 and d2 cross the same quiet lines.
+rect metal2 [expr {$sb + 0.145}] [expr {$yptr - 0.1}] [expr {$xc + 1.975}] [expr {$yptr + 0.1}]
+rect metal2 [expr {$sb + 1.725}] [expr {$yntr - 0.1}] [expr {$xc + 0.395}] [expr {$yntr + 0.1}]
 
 # SIGN
 # p | trim5_n | d1 | TRIM5 | n and its mirror n | trim5_n | d2 | TRIM5 | p,
@@ -616,12 +649,14 @@ foreach x [list [expr {$xr + 10.0}] [expr {$xr + 30.29}]] {
 }
 rect metal2 [expr {$xr + 9.84}] [expr {$d1bus - 0.16}] [expr {$xd1 - 0.19}] [expr {$d1bus + 0.16}]
 
-# gt from xtr4 under the reference and down to column 1's gt bus
+# gt from xtr4 down to column 1's gt bus, which rises on met3 over the
+# group lines, clear of every line that switches
 set xgt [expr {$xr + 0.325}]
-rect metal1 [expr {$xgt - 0.115}] 52.2 [expr {$xgt + 0.115}] [expr {$yr1 + 0.5}]
-rect metal1 [expr {$xgt - 0.115}] 52.2 [expr {$bus(1,g) + 0.115}] 52.43
-rect metal1 [expr {$bus(1,g) - 0.115}] [expr {$rt + 0.43}] [expr {$bus(1,g) + 0.115}] 52.43
-via1 $bus(1,g) [expr {$rt + 0.43}]
+set yjog [expr {$yp - 2.0}]
+rect metal1 [expr {$xgt - 0.115}] [expr {$yjog - 0.115}] [expr {$xgt + 0.115}] [expr {$yr1 + 0.5}]
+rect metal1 [expr {$xgt - 0.115}] [expr {$yjog - 0.115}] [expr {$bus(1,g) + 0.16}] [expr {$yjog + 0.115}]
+via1 $bus(1,g) $yjog
+via2 $bus(1,g) $yjog
 
 # PORTS
 set ports [list \
@@ -631,12 +666,12 @@ set ports [list \
     INN metal3 $xinn 0.4 \
     OUT metal4 $xout 30.0 \
     NBIAS metal2 -58.4 3.175 \
-    TRIM5 metal2 -58.4 $ytrim(5) \
-    TRIM4 metal2 -58.4 $ytrim(4) \
-    TRIM3 metal2 -58.4 $ytrim(3) \
-    TRIM2 metal2 -58.4 $ytrim(2) \
-    TRIM1 metal2 -58.4 $ytrim(1) \
-    TRIM0 metal2 -58.4 $ytrim(0)]
+    TRIM5 metal3 $xtrim(5) 59.15 \
+    TRIM4 metal3 $xtrim(4) 59.15 \
+    TRIM3 metal3 $xtrim(3) 59.15 \
+    TRIM2 metal3 $xtrim(2) 59.15 \
+    TRIM1 metal3 $xtrim(1) 59.15 \
+    TRIM0 metal3 $xtrim(0) 59.15]
 pins $ports 0.1
 
 select top cell

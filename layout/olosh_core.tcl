@@ -23,7 +23,8 @@ proc place {cell name x y {mirror 0}} {
 # The buffer is mirrored above it, so INP lands over the bar and NBIAS and INN
 # face the right column. The switch and the input gate sit in that column at
 # the bar's height, the switch first, so HOLD leaves it close to the bar. The
-# buffer's trim fills the top right, over the bias, its pins facing right.
+# buffer's trim fills the top right, over the bias; its pins leave at the
+# top.
 set xsw 84.5
 set ysw 71.625
 set xin [expr {$xsw + 10.9}]
@@ -152,10 +153,8 @@ set xvr 161.0
 rect metal3 [expr {$xvdd - 0.3}] $yvdd [expr {$xvdd + 0.3}] [expr {$yvlow + 0.3}]
 rect metal3 [expr {$xvdd - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$yvlow + 0.3}]
 rect metal3 [expr {$xvr - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
-rect metal3 98.8 [expr {$ytop - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] [expr {$ytop - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
 rect metal3 [expr {$xvdd - 0.3}] $ytop [expr {$xvdd + 0.3}] $ceiling
-via2 99.1 $ytop
-via1 99.1 $ytop
 
 # NBIAS
 # From the bias's top edge up into the buffer's NBIAS line along its bottom.
@@ -198,12 +197,11 @@ foreach x {10.0 30.0 50.0 70.0} {
 }
 
 # TRIM
-# Straight out east on met2 from the buffer's pins, at the buffer's own y,
-# far from HOLD.
-set xedge [expr {$right + $edge}]
-set trims {TRIM5 49.9 TRIM4 50.4 TRIM3 50.9 TRIM2 51.4 TRIM1 51.9 TRIM0 52.4}
-foreach {name y} $trims {
-    rect metal2 [bx -58.3] [expr {[by $y] - 0.16}] $xedge [expr {[by $y] + 0.16}]
+# Straight up on met3 from the buffer's pins on its top edge, at the
+# buffer's own x, far from HOLD.
+set trims {TRIM5 6.92 TRIM4 4.55 TRIM3 3.76 TRIM2 1.39 TRIM1 0.6 TRIM0 -1.77}
+foreach {name x} $trims {
+    rect metal3 [expr {[bx $x] - 0.2}] [by 59.0] [expr {[bx $x] + 0.2}] $ceiling
 }
 
 # PORTS
@@ -226,9 +224,9 @@ foreach {name layer x hw y} $ports {
     port make $n
     incr n
 }
-foreach {name y} $trims {
-    box [expr {$xedge - 0.4}]um [expr {[by $y] - 0.16}]um ${xedge}um [expr {[by $y] + 0.16}]um
-    label $name FreeSans 0.5um 0 0 0 c metal2
+foreach {name x} $trims {
+    box [expr {[bx $x] - 0.2}]um [expr {$ceiling - 0.4}]um [expr {[bx $x] + 0.2}]um ${ceiling}um
+    label $name FreeSans 0.5um 0 0 0 c metal3
     port make $n
     incr n
 }

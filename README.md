@@ -155,10 +155,10 @@ cap low 8.90 pF against the capacitor row's 8.8 pF.
 The core, olosh_core, is 168.4 × 143.0 um (24,069 um², signoff's area of
 the drawn layout); the bias grew from 36.0 to 55.2 um wide for its longer
 resistor, and the buffer's offset trim fills the core's top right. Its
-twelve pins lie on its boundary, the first six where they were; x, or y on
-the right edge, is the pin's centre from the core's lower-left corner:
+twelve pins lie on its boundary, the first six where they were; x is the
+pin's centre from the core's lower-left corner:
 
-| Pin | Metal | Edge | x or y (um) | Width (um) |
+| Pin | Metal | Edge | x (um) | Width (um) |
 |---|---|---|---|---|
 | VDD | metal3 | top | 110.755 | 0.6 |
 | VSS | metal1 | bottom | 43.455 | 2.0 |
@@ -166,12 +166,12 @@ the right edge, is the pin's centre from the core's lower-left corner:
 | OUT | metal4 | top | 6.675 | 0.52 |
 | SMP | metal2 | bottom | 87.505 | 0.3 |
 | TIE | metal2 | bottom | 86.705 | 0.3 |
-| TRIM5 | metal2 | right | 131.88 | 0.32 |
-| TRIM4 | metal2 | right | 132.38 | 0.32 |
-| TRIM3 | metal2 | right | 132.88 | 0.32 |
-| TRIM2 | metal2 | right | 133.38 | 0.32 |
-| TRIM1 | metal2 | right | 133.88 | 0.32 |
-| TRIM0 | metal2 | right | 134.38 | 0.32 |
+| TRIM5 | metal3 | top | 96.485 | 0.4 |
+| TRIM4 | metal3 | top | 98.855 | 0.4 |
+| TRIM3 | metal3 | top | 99.645 | 0.4 |
+| TRIM2 | metal3 | top | 102.015 | 0.4 |
+| TRIM1 | metal3 | top | 102.805 | 0.4 |
+| TRIM0 | metal3 | top | 105.175 | 0.4 |
 
 `make lef` writes its abstract, build/lef/olosh_core.lef, with Magic (SIZE
 168.385 BY 142.960, twelve pins, every other piece of metal under OBS). The
