@@ -22,7 +22,9 @@ proc place {cell name x y {mirror 0}} {
 # The MIM array sits in the lower left with its HOLD bar along its top edge.
 # The buffer is mirrored above it, so INP lands over the bar and NBIAS and INN
 # face the right column. The switch and the input gate sit in that column at
-# the bar's height, the switch first, so HOLD leaves it close to the bar.
+# the bar's height, the switch first, so HOLD leaves it close to the bar. The
+# buffer's trim fills the top right, over the bias; its pins leave at the
+# top.
 set xsw 84.5
 set ysw 71.625
 set xin [expr {$xsw + 10.9}]
@@ -61,7 +63,7 @@ set edge 0.125
 set floor [expr {$bottom - $edge}]
 set ceiling [expr {$top + $edge}]
 
-# in the buffer's own coordinates
+# in the buffer's own coordinates; its trim runs to x -58.5
 proc bx {x} { expr {99.95 - $x} }
 proc by {y} { expr {$::buf0 + $y} }
 
@@ -137,25 +139,28 @@ rect metal1 [expr {$xsw + 5.3}] [expr {$ysw + 4.5}] [expr {$xin + 0.2}] [expr {$
 rect metal1 94.5 $bottom 95.5 [expr {$ysw + 0.3}]
 
 # VDD
-# The row's rail runs on into the bias's top rail. A met3 trunk rises from it
-# beside the buffer to the buffer's top rail and on to the pin.
+# The row's rail runs on into the bias's top rail. A met3 trunk leaves it east
+# between the bias and the buffer, rises right of the trim to the buffer's
+# top rail and runs back along it to the pin, over the trim's own VDD riser.
 set xvdd 107.3
 set yvdd [expr {$ysw + 4.75}]
 rect metal1 [expr {$xin + 10.0}] [expr {$ysw + 4.5}] [expr {$xbias + 1.0}] [expr {$ysw + 5.0}]
 via1 $xvdd $yvdd
 via2 $xvdd $yvdd
 set ytop [by 58.45]
-rect metal3 [expr {$xvdd - 0.3}] $yvdd [expr {$xvdd + 0.3}] $ceiling
-rect metal3 98.8 [expr {$ytop - 0.3}] $xvdd [expr {$ytop + 0.3}]
-via2 99.1 $ytop
-via1 99.1 $ytop
+set yvlow [expr {$ybuf - 0.9}]
+set xvr 161.0
+rect metal3 [expr {$xvdd - 0.3}] $yvdd [expr {$xvdd + 0.3}] [expr {$yvlow + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$yvlow + 0.3}]
+rect metal3 [expr {$xvr - 0.3}] [expr {$yvlow - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] [expr {$ytop - 0.3}] [expr {$xvr + 0.3}] [expr {$ytop + 0.3}]
+rect metal3 [expr {$xvdd - 0.3}] $ytop [expr {$xvdd + 0.3}] $ceiling
 
 # NBIAS
-# From the bias's top edge up and west into the buffer's sink gates.
+# From the bias's top edge up into the buffer's NBIAS line along its bottom.
 set xnb [expr {$xbias + $bias_nbias}]
 set ynb [by 3.175]
 rect metal2 [expr {$xnb - 0.16}] $yrail [expr {$xnb + 0.16}] [expr {$ynb + 0.16}]
-rect metal2 [bx 0.5] [expr {$ynb - 0.16}] [expr {$xnb + 0.16}] [expr {$ynb + 0.16}]
 
 # the bias's bottom rail to the core ring
 foreach dx {2.0 12.0} {
@@ -191,6 +196,14 @@ foreach x {10.0 30.0 50.0 70.0} {
     rect metal1 $x [expr {$bottom + 0.3}] [expr {$x + 1.0}] -1.2
 }
 
+# TRIM
+# Straight up on met3 from the buffer's pins on its top edge, at the
+# buffer's own x, far from HOLD.
+set trims {TRIM5 6.92 TRIM4 4.55 TRIM3 3.76 TRIM2 1.39 TRIM1 0.6 TRIM0 -1.77}
+foreach {name x} $trims {
+    rect metal3 [expr {[bx $x] - 0.2}] [by 59.0] [expr {[bx $x] + 0.2}] $ceiling
+}
+
 # PORTS
 set xvss 40.0
 rect metal1 [expr {$xvss - 1.0}] $floor [expr {$xvss + 1.0}] [expr {$bottom + $band}]
@@ -208,6 +221,12 @@ foreach {name layer x hw y} $ports {
     set inner [expr {$y == $floor ? $y + 0.4 : $y - 0.4}]
     box [expr {$x - $hw}]um [expr {min($y, $inner)}]um [expr {$x + $hw}]um [expr {max($y, $inner)}]um
     label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $n
+    incr n
+}
+foreach {name x} $trims {
+    box [expr {[bx $x] - 0.2}]um [expr {$ceiling - 0.4}]um [expr {[bx $x] + 0.2}]um ${ceiling}um
+    label $name FreeSans 0.5um 0 0 0 c metal3
     port make $n
     incr n
 }
