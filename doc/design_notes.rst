@@ -579,11 +579,11 @@ all 63 codes in one run, nominal devices; not from signoff.
   each group onto its side: an on switch's source sits a Vgs under VDD, so
   an off switch's gate is a volt under its source. Magnitude steers set a's
   groups between two nodes p and n, set b sits on n, and the sign crosses p
-  and n onto d1 and d2; p and n carry equal diffusions, so the sign moves
-  no leakage. Each group's node still has the junctions of its own units,
-  which scale with the group, and of two switches, which don't: group
-  ratios are now 1.98 to 2.00 at 125 C (they were 1.75 at the least
-  significant end with four switches a group).
+  and n onto d1 and d2. Each group's node still has the junctions of its
+  own units, which scale with the group, and of two switches, which don't:
+  on the buffer alone group ratios were then 1.98 to 2.00 at 125 C (1.75 at
+  the least significant end with four switches a group); on the core's
+  schematic at tt, 125 C the trim bench found 1.92 to 1.99.
 - With units of W 0.42 L 8 (5.7 % a unit at 125 C, fs, 40 draws) two of
   eight mismatch samples at fs, 1.62 V, 125 C had a negative step (-0.015
   and -0.007 mV), at the top group's turn and where the sign swaps set a
@@ -602,6 +602,30 @@ all 63 codes in one run, nominal devices; not from signoff.
 - signoff took the trimmed droop at tt, about 1 uV, for a figure missing
   its unit's prefix. Fix: the trim bench lists droop_mv under as_printed,
   as the droop bench does.
+- Drawn first with the array's dummies tied to gt on every terminal, the
+  extracted trim stepped 0.050 to 0.062 mV at 125 C against 0.155 on the
+  schematic (``signoff sim signoff/olosh.toml trim --corner fs_hot``): the
+  flat extraction merged the dummies into one device with 356 um of
+  diffusion edge on gt, whose leakage took about two thirds of the 4.7 nA
+  reference. Removing that one device from the extracted netlist by hand
+  gave 0.155 mV again. Fix: dummies on VSS, every terminal.
+- The extracted search did not settle in 20 us a code: the readings moved
+  up to 108 uV between 20 and 40 us (5 uV allowed), at the codes where the
+  large groups switch. Cause: each switching group kicks gt, the units'
+  shared gate, through the units' drain capacitance and about 50 fF of bus
+  wiring, and gt, a few picofarads fed by 4.7 nA, recovers over tens of
+  microseconds. Fix: group buses drawn only where used and spaced, a VSS
+  metal1 sheet over the gates, gt's buses joined on metal4, TRIM brought
+  straight down from the top edge, and 40 us a code in the search deck. The
+  trim is static in use, so only a code change waits for it.
+- The core's TRIM lines first started over the buffer's load, where TRIM0
+  coupled 4.6 fF to d1; drc and lvs could not see it, the extraction's
+  coupling list did. Fix: they start at the buffer's edge. TRIM5 still
+  couples 1.08 fF to d1 against 0.11 fF to d2; it is static.
+- Contacts on the W 0.42 switch rows were first drawn 0.06 um tall, so Magic
+  cut none: drc passed and lvs found the switches open. Fix: a 0.17 um
+  minimum cut. A group line's via pad later touched the array's tap ring,
+  shorting gb4 to VSS, which only lvs caught; the array moved 0.3 um down.
 
 Open points
 -----------
