@@ -6,10 +6,11 @@ of a SKY130 power-management chip sleeps, and refreshes it at an interval set
 by pins. Its hold switch Mp is a pfet_01v8_lvt whose source side and n-well
 are tied to the output buffer during hold, with its gate at VDD, so Mp's
 channel and drain junction see only the buffer's offset. At 125 C the held
-output droops by at most 0.279 mV over 10 ms at every corner with mismatch
-(0.292 mV with the extraction's MIM over-count taken out), where a plain
+output droops by at most 0.216 mV over 10 ms at every corner with mismatch
+(0.226 mV with the extraction's MIM over-count taken out), and by at most
+0.029 mV once trimmed hot with the six trim pins, where a plain
 transmission gate of minimum lvt devices on the same capacitor loses 15 to
-289 mV. The core draws 1.43 uA at tt and at most 2.31 uA at the corners.
+289 mV. The core draws 1.44 uA at tt and at most 2.33 uA at the corners.
 
 .. code-block:: text
 
@@ -31,10 +32,13 @@ Every figure below names the run that made it and its source:
   flow.
 
 Unless another command is named, a figure is from ``signoff run
-signoff/olosh.toml``, which ends in SIGNOFF PASS. In CI (``.ci/run`` on a
-fresh clone, 8 cores) its rows took 181 s and its planted faults 142 s, and
-the whole of CI, every configuration with the core's drc, lvs and LEF, 374 s;
-its table of values was identical to the one below.
+signoff/olosh.toml``, which ends in SIGNOFF PASS. The table of values
+below is that run's in CI (``.ci/run`` on a fresh clone of commit 13f5ce0,
+8 cores, written by doc/values_table.py from its values.csv): its rows took
+2,095 s against 181 s before the trim, most of it the trim bench's 44
+runs, its planted faults 931 s, and the whole of CI, every configuration
+with the core's drc, lvs and LEF, 3,109 s. The commits after 13f5ce0 change
+only documents and plots.
 
 Summary
 -------
@@ -50,22 +54,32 @@ Summary
      - Source
    * - Droop over 10 ms of hold, 125 C, 1.2 V
      - at most 2 mV (stretch 0.5 mV)
-     - 0.279 mV
-     - fs_hot, 1.62 V, sample 5
+     - 0.216 mV
+     - fs_hot, 1.62 V, sample 3
+     - extracted
+   * - Droop over 10 ms, 125 C, trimmed hot
+     - project: at most 0.05 mV
+     - 0.0286 mV
+     - fs_hot, 1.62 V, sample 2
+     - extracted
+   * - Trim step at 125 C
+     - project: 0.12 to 0.2 mV
+     - 0.151 to 0.164 mV
+     - ss_cold, ff_hot
      - extracted
    * - Held output minus input, 0.9 and 1.2 V
      - within ±12 mV
-     - 1.72 mV
-     - ff_hot, 1.2 V, sample 1
+     - -1.85 mV
+     - ss_cold, 0.9 V, sample 4
      - extracted
    * - Settling 50 us after a 0.3 V step, rising and falling
      - at most 0.5 mV
-     - 5.4e-5 mV
-     - ss_cold
+     - 1.4e-3 mV
+     - tt
      - extracted
    * - Buffer phase margin, 10 pF load, 0.9 to 1.2 V
      - at least 50 deg
-     - 85.4 deg
+     - 84.1 deg
      - fs_hot, 1.2 V
      - extracted
    * - Bias start-up from a 100 us supply ramp
@@ -75,23 +89,23 @@ Summary
      - extracted (bias)
    * - Supply current over a refresh, 1.8 V, 27 C
      - at most 10 uA (project 1.5 uA)
-     - 1.43 uA
+     - 1.44 uA
      - tt
      - extracted
    * - Supply current over a refresh, every corner
      - project: at most 3 uA
-     - 2.31 uA
+     - 2.33 uA
      - ff_hot
      - extracted
    * - Whole circuit with its sequencer, output minus input
      - within ±12 mV
-     - 0.62 mV
+     - 0.66 mV
      - ff_hot
      - extracted and RTL
    * - Model droop against transistors (error over max(25 %, 50 uV))
      - at most 1
-     - 0.024
-     - ss_cold, 1.98 V
+     - 0.020
+     - fs_hot, 1.62 V
      - model and extracted
    * - Sequencer bench, failed checks
      - 0
@@ -142,6 +156,11 @@ sequencer is rtl/olosh_sequencer.sv, and its smp and tie drive SMP and TIE.
    * - TIE
      - in
      - high: MID and the wells on it tied to OUT (hold)
+   * - TRIM5 to TRIM0
+     - in, static
+     - trim[5:0]: TRIM5 the sign (high lowers OUT), TRIM4 to TRIM0 the
+       magnitude in steps near 0.155 mV at 125 C; all low is the untrimmed
+       part (Trimmed mode)
    * - clk
      - in
      - 100 kHz
@@ -295,18 +314,117 @@ The interval pins pass a two-flop synchroniser, and a value is taken only
 when two successive samples agree. A shorter value taken during a hold ends
 it within one new interval plus the four-cycle lead.
 
-At 125 C the hold should not exceed interval 11 (328 ms). The refresh
-records at fs_hot, 1.62 V, with the droop row's ten mismatch samples meet
-±12 mV at interval 11 (worst -8.38 mV, sample 5), and miss it at interval
-12 (up to -15.9 mV) and at interval 15 (up to -121.5 mV) (model, fitted on
-the extracted core, Refresh records). With nominal devices every corner
-meets it at interval 12, and at interval 15 all but fs_hot at 1.62 V
-(-14.5 mV). The sequencer does not limit the interval by itself.
+At 125 C the hold should not exceed interval 11 (328 ms) untrimmed, or
+interval 14 (2.62 s) trimmed hot (Trimmed mode). The refresh records at
+fs_hot, 1.62 V, with the droop row's ten mismatch samples meet ±12 mV
+untrimmed at interval 11 (worst -7.86 mV, sample 3) and miss it at interval
+12 (up to -15.0 mV); trimmed, they meet it at interval 14 (worst -7.25 mV,
+sample 3) and miss interval 15 on that sample alone (-15.2 mV; the other
+nine within 8.9 mV) (model, fitted on the extracted core, Refresh records).
+With nominal devices every corner meets it at interval 15 (fs_hot, 1.62 V:
+-9.26 mV). The sequencer does not limit the interval by itself.
 
-On sample 5 the model's 10 ms droop is 18 % below the transistors' (Channel
-model below). Scaling its drift by that ratio, by hand, takes it from -8.38
-to about -10.2 mV at interval 11, still within ±12 mV; no transistor run of
-a 328 ms hold was made.
+The records rest on the model. On the ten trimmed samples its 10 ms droop's
+error from the transistors', over the larger of 25 % and 50 uV, is 0.015 to
+0.28 (figure droop_agreement of bench model_trimmed, ``make records``); no
+transistor run of a hold longer than 10 ms was made.
+
+Trimmed mode
+------------
+
+trim[5:0] (pins TRIM5 to TRIM0, static CMOS levels) cancels the buffer's
+offset: TRIM5 is the sign, TRIM4 to TRIM0 the magnitude m, and code 0 is
+the untrimmed part, on which every row above is judged. A positive code
+raises OUT by m steps, a negative one lowers it.
+
+The trim acts inside the buffer, never on HOLD. A reference of four
+pfet_01v8_lvt W 1 L 20 in series, gates on d1 like the load's, draws a fixed
+fraction of the load's current (about 4.7 nA) into a diode of 26 nfet units
+W 1 L 8, and 62 more such units, each a 26th of the reference, sink from
+the first stage. Set a sits in groups of 1, 2, 4, 8 and 16 units, each
+steered by TRIM0 to TRIM4 between two nodes p and n; set b sits on n in the
+same groups. So n sinks 31 + m units and p 31 - m, and TRIM5 crosses p and n
+onto d1 and d2. Every switch is an nfet that cascodes its group: an off
+switch has its gate a volt below its source, between nodes within
+millivolts of each other, so no off unit sees a rail (design notes, Offset
+trim).
+
+The step is a ratio of currents in weak inversion, (ΔI/I)·nφT, so it grows
+about a quarter from 27 to 125 C, while the threshold mismatch that it
+cancels barely moves. **OLOSH is trimmed hot, at 125 C.** The trim search
+(bench ``trim``, olosh/trim.py) holds SMP high and TIE low, steps through
+all 63 codes, 40 us each, and reads OUT minus IN at the end of each, where
+HOLD equals IN, so neither the pedestal nor the tie gate's drop enters, as a
+tester reads the part. It picks the code of least |OUT - IN| and runs the
+10 ms droop deck with it. The held error at that code still carries the
+pedestal, 0.34 to 0.78 mV. A code found at 27 C, scaled by the step's
+measured ratio between the temperatures, is printed beside it.
+
+From ``signoff run signoff/olosh.toml`` (CI) on the extracted core, at
+125 C and each corner's own supply; droop and codes over the droop row's
+ten mismatch samples, the steps over the same samples and the nominal part.
+The untrimmed column is row droop's worst at that corner over the same
+samples at 1.62 and 1.98 V (at ff, 1.98 V alone, 0.034 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes found hot
+     - Step at 125 C (mV)
+     - Step at 27 C (mV)
+     - Smallest step (mV)
+     - Droop, trimmed (mV)
+     - Droop, untrimmed, row droop (mV)
+     - Droop at the scaled 27 C code (mV)
+   * - tt, 1.8 V
+     - -6 to +11
+     - 0.153 to 0.162
+     - 0.121 to 0.130
+     - 0.106
+     - 0.0014
+     - 0.037
+     - 0.0026
+   * - ss, 1.62 V
+     - -6 to +13
+     - 0.146 to 0.156
+     - 0.115 to 0.124
+     - 0.100
+     - 0.0018
+     - 0.033
+     - 0.0028
+   * - ff, 1.98 V
+     - -6 to +10
+     - 0.159 to 0.168
+     - 0.128 to 0.137
+     - 0.112
+     - 0.0017
+     - 0.088
+     - 0.0016
+   * - fs, 1.62 V
+     - -6 to +10
+     - 0.152 to 0.160
+     - 0.120 to 0.128
+     - 0.107
+     - 0.0286
+     - 0.216
+     - 0.0414
+
+Rows: trimmed droop at most 0.05 mV at every corner with ten samples, worst
+0.0286 mV (fs_hot); step within 0.12 to 0.2 mV, nominal 0.151 (ss) to
+0.164 mV (ff); smallest of the 62 steps at least 0.05 mV, nominal 0.128 mV
+or more, with mismatch 0.100 mV or more. The step grows 1.23 to 1.28 times
+from 27 to 125 C. The codes found at 27 C are larger than the hot ones by
+that ratio, up to 16 against 13 at ss; scaled by the measured ratio
+they land on the hot code or next to it, and on fs_hot sample 10 one code
+off, whose droop is 0.027 mV against 0.0084 mV. The search's readings agree
+with the droop deck's own sample phase at the chosen code within 0.47 uV,
+so every deck of a run holds one mismatch draw.
+
+.. figure:: plot_trim.png
+
+   Droop over 10 ms against trim code at fs_hot, 125 C, 1.62 V, nominal
+   devices, extracted core: ``make plots`` (bench ``trim_curve``).
 
 Characteristics by corner
 -------------------------
@@ -333,10 +451,12 @@ later (134.5 us at worst, at ss_cold, where the start-up chain carries a
 few nA until the latch has set), and the dead copy settles in 7.0 to
 22.1 us, from 1.2 to 3.7 us. Both are now read at the bias cell's own
 supply rather than through a unit mirror of NBIAS (design review, R27).
-Droop's worst fell from 0.321 to 0.279 mV and held error's from 2.40 to 1.72 mV. Those two are set by the buffer's
+At a fifth of the current (commit 8130238) droop's worst fell from 0.321 to
+0.279 mV and held error's from 2.40 to 1.72 mV; with the trim drawn (the
+table above) they are 0.216 and -1.85 mV. Those two are set by the buffer's
 offset on the ten mismatch samples, and the redrawn bias and buffer changed
 the flat extraction's device order, which the kit's mismatch draws follow,
-so these are ten other draws; over 40 schematic samples at tt the buffer's
+so each is ten other draws; over 40 schematic samples at tt the buffer's
 offset sigma rose from 1.02 to 1.21 mV (notes, One fifth of the current).
 
 Magic's extraction counts metal4 over metal3 inside each MIM unit on top of
@@ -359,28 +479,28 @@ that corner:
    * - tt
      - 10.51 pF
      - 10.09 pF
-     - 0.0336 mV
-     - 0.0350 mV
+     - 0.0372 mV
+     - 0.0387 mV
    * - ss_cold
      - 11.78 pF
      - 11.36 pF
-     - 0.0261 mV
-     - 0.0270 mV
+     - 0.0332 mV
+     - 0.0344 mV
    * - ff_hot
      - 9.31 pF
      - 8.90 pF
-     - 0.110 mV
-     - 0.116 mV
+     - 0.0877 mV
+     - 0.0917 mV
    * - fs_hot
      - 9.31 pF
      - 8.90 pF
-     - 0.279 mV
-     - 0.292 mV
+     - 0.216 mV
+     - 0.226 mV
 
 The capacitances are row ``capacitance`` of ``signoff run
 signoff/olosh_hold_cap.toml``; ff_hot and fs_hot take the kit's cap-low
 model. Without the over-count the capacitor keeps 8.90 pF against its own
-row's 8.8 pF, and the worst droop, 0.292 mV, keeps the stretch row's
+row's 8.8 pF, and the worst droop, 0.226 mV, keeps the stretch row's
 0.5 mV. The excess measured earlier on the bare array, 457 fF (notes, Extracted
 MIM capacitance reads high), is 44 fF above this area term; the same rules'
 fringe terms, which the area term leaves out, were not computed.
@@ -407,7 +527,8 @@ extraction at the four corners):
    * - signoff/olosh_buffer.toml
      - offset as a follower, 10 samples
      - within ±4 mV
-     - +1.54 mV, ff_hot, vin 0.9 V (down to -1.26 mV)
+     - +3.60 mV, ff_hot, vin 0.9 V, sample 7 (down to -1.72 mV), trim
+       at code 0; +1.54 mV before the trim was drawn, with other draws
    * - signoff/olosh_input_gate.toml
      - leakage from MID at 1.2 V into IN at 0 V, gate open, 125 C, 1.62
        and 1.98 V
@@ -454,24 +575,32 @@ and 200 us of hold on the extracted core (row ``supply_corners``), is:
    * - Corner
      - Full current
      - A fifth
+     - With the trim
    * - tt, 1.8 V, 27 C
      - 7.16 uA
      - 1.43 uA
+     - 1.44 uA
    * - ss_cold, 1.62 V, -40 C
      - 5.11 uA
      - 1.01 uA
+     - 1.02 uA
    * - ff_hot, 1.98 V, 125 C
      - 10.57 uA
      - 2.31 uA
+     - 2.33 uA
    * - fs_hot, 1.62 V, 125 C
      - 10.54 uA
      - 2.24 uA
+     - 2.26 uA
 
 The full-current figures are ``signoff sim signoff/olosh.toml supply`` at
 commit 13cdab9, the design before the change with the supply rejection and
-noise benches added. The project holds it to 1.5 uA at tt
+noise benches added; a fifth is row supply_corners at commit 8130238, and
+with the trim the same row on this tree (about 15 nA more). The project holds it to 1.5 uA at tt
 (``supply_fifth``) and 3 uA at every corner; the specification's row allows 10 uA at tt. At the ten crossings of
-the ranges it is 1.03 to 2.16 uA (at the full current 5.15 to 10.52 uA),
+the ranges it was 1.03 to 2.16 uA before the trim (``make crossings`` at
+commit 6a4f3ef, not rerun with the trim; at the full current 5.15 to
+10.52 uA),
 highest hot with res low, because the bias current is PTAT over
 res_high_po (Crossings).
 
@@ -588,23 +717,23 @@ deck drives the core, with the source at 0 V in hold. Row
      - Plain gate, nominal
    * - tt
      - 1.62 / 1.98 V
-     - 0.0015 / 0.00071 mV
-     - 0.034 / 0.028 mV
+     - 0.00067 / 0.000015 mV
+     - 0.037 / 0.033 mV
      - 69.5 / 67.4 mV
    * - ss
      - 1.62 / 1.98 V
-     - 0.0018 / 0.0018 mV
-     - 0.026 / 0.025 mV
+     - 0.0014 / 0.00066 mV
+     - 0.033 / 0.032 mV
      - 15.3 / 14.9 mV
    * - ff
      - 1.62 / 1.98 V
-     - 0.0064 / 0.00097 mV
-     - 0.110 / 0.031 mV
+     - 0.0036 / 0.000058 mV
+     - 0.088 / 0.034 mV
      - 289 / 279 mV
    * - fs
      - 1.62 / 1.98 V
-     - 0.030 / 0.0018 mV
-     - 0.279 / 0.031 mV
+     - 0.020 / 0.00017 mV
+     - 0.216 / 0.032 mV
      - 111 / 16.3 mV
 
 OLOSH's nominal column is the model bench's transistor run (``make
@@ -725,11 +854,13 @@ ss_cold, where both droops are under 2 uV and the model gives half the
 transistors' (0.93 against 1.83 uV at 1.62 V). With the ten mismatch
 samples at fs_hot, 1.62 V (``signoff sim signoff/olosh.toml model --corner
 fs_hot --at vdd=1.62 --samples 10``, run by ``make records``) the agreement
-is 0.05 to 0.71, within the row's 25 % on every sample: the model is 18 %
-low on sample 5 (-0.230 against -0.279 mV) and 22 % high on sample 9
-(-0.199 against -0.163 mV). At the full current it was 0.01 to 0.95 with the
-other draws. The model row judges nominal devices only. The model's held
-error at vin 1.2 V is 0.34 to 0.65 mV. Fault pair_width_model, one pair
+is 0.002 to 0.79, within the row's 25 % on every sample: the model is 23 %
+high on sample 8 (-0.207 against -0.168 mV) and 20 % high on sample 4
+(-0.205 against -0.170 mV). Trimmed (bench model_trimmed, the same samples
+at the hot code) it is 0.015 to 0.28. Before the trim it was 0.05 to 0.71
+with other draws. The model row judges nominal devices only, and row
+model_droop_trimmed the trimmed nominal part. The model's held error at vin
+1.2 V is 0.39 to 0.73 mV nominal. Fault pair_width_model, one pair
 device at about a sixth of its width, moves it to -79 to -105 mV, which the
 project row catches.
 
@@ -851,3 +982,14 @@ Limitations
   current (Supply rejection and noise).
 - Refresh records ran only with 125 C parameters. Longer intervals at lower
   temperatures were not recorded.
+- The trim is found at 125 C and held for every temperature: at 27 C its
+  step is about four fifths of the hot one, so the trimmed offset there is
+  off by a fifth of the cancelled offset, at most about 0.4 mV on the ten
+  samples (codes up to 13 steps), which no row at 27 C judges. The trim's
+  shared gate recovers over tens of microseconds after a code change: the
+  search holds each code 40 us, and its readings then move under 2.1 uV
+  when each code is held twice as long (every run of the trim bench).
+- Codes beyond the samples' range (13 steps) were exercised only in the
+  search: every code from -31 to +31 is read at every corner and sample,
+  and the droop at the extreme codes only at fs_hot, nominal (Trimmed
+  mode).

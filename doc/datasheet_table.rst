@@ -11,34 +11,34 @@
      - fs_hot
    * - droop
      - at most 2.0 mV
-     - 0.0336
-     - 0.02609
-     - 0.1104
-     - 0.2793
+     - 0.03723
+     - 0.03322
+     - 0.08774
+     - 0.2162
    * - droop_stretch
      - at most 0.5 mV, stretch
-     - 0.0336
-     - 0.02609
-     - 0.1104
-     - 0.2793
+     - 0.03723
+     - 0.03322
+     - 0.08774
+     - 0.2162
    * - hold_error
      - within ±12 mV
-     - 1.471
-     - -1.371
-     - 1.718
-     - 1.702
+     - -1.583
+     - -1.846
+     - 1.602
+     - 1.601
    * - acquisition
      - at most 0.5 mV
-     - 3.088e-06
-     - 5.367e-05
-     - 3.065e-06
-     - 2.36e-07
+     - 0.001388
+     - 0.00134
+     - 0.0007426
+     - 8.913e-05
    * - phase_margin
      - at least 50 deg
-     - 92.41
-     - 97.91
-     - 87.32
-     - 85.44
+     - 90.45
+     - 95.02
+     - 86
+     - 84.06
    * - startup
      - at most 200 us
      - 103.9
@@ -47,28 +47,28 @@
      - 102.7
    * - supply_current
      - at most 10 uA
-     - 1.43
+     - 1.443
      -
      -
      -
    * - function_typical
      - within ±12 mV
-     - 0.3715
+     - 0.3936
      -
      -
      -
    * - function
      - within ±12 mV
-     - 0.3715
-     - 0.2081
-     - 0.6162
-     - 0.572
+     - 0.3936
+     - 0.226
+     - 0.6636
+     - 0.6474
    * - model_droop
      - at most 1.0
-     - 0.00415
-     - 0.02359
-     - 0.006395
-     - 0.02163
+     - 0.00289
+     - 0.0172
+     - 0.002165
+     - 0.02042
    * - logic_bench
      - at most 0
      - 0
@@ -107,9 +107,9 @@
      - 0.6319
    * - pair_vds
      - at least 0.1 V
-     - 0.6741
-     - 0.3738
-     - 0.9911
+     - 0.6735
+     - 0.3715
+     - 0.991
      - 0.7217
    * - pair_vds_hot
      - at least 0.1 V
@@ -119,8 +119,8 @@
      - 0.7217
    * - mp_lead
      - at least 1 ns
-     - 3.776
-     - 5.688
+     - 3.777
+     - 5.689
      - 2.981
      - 4.892
    * - dead_start
@@ -137,34 +137,58 @@
      - 0.0001371
    * - lead_current
      - at most 100 nA
-     - 1.983
-     - 1.989
-     - 3.931
-     - 2.007
+     - 1.98
+     - 1.986
+     - 3.929
+     - 2.004
    * - model_hold_error
      - within ±12 mV
-     - 0.489
-     - 0.361
-     - 0.631
-     - 0.646
+     - 0.521
+     - 0.387
+     - 0.679
+     - 0.725
+   * - trim_droop
+     - at most 0.05 mV
+     - 0.001398
+     - 0.001816
+     - 0.001666
+     - 0.02861
+   * - trim_step
+     - 0.12 to 0.2 mV
+     - 0.1572
+     - 0.1507
+     - 0.1635
+     - 0.1555
+   * - trim_monotonic
+     - at least 0.05 mV
+     - 0.1359
+     - 0.1282
+     - 0.144
+     - 0.1379
+   * - model_droop_trimmed
+     - at most 1.0
+     - 0.0007653
+     - 0.0233
+     - 0.002652
+     - 0.02042
    * - phase_margin_project
      - at least 60 deg
-     - 92.41
-     - 97.91
-     - 87.32
-     - 85.44
+     - 90.45
+     - 95.02
+     - 86
+     - 84.06
    * - supply_fifth
      - at most 1.5 uA
-     - 1.43
+     - 1.443
      -
      -
      -
    * - supply_corners
      - at most 3 uA
-     - 1.43
-     - 1.01
-     - 2.307
-     - 2.244
+     - 1.443
+     - 1.019
+     - 2.327
+     - 2.263
    * - plain_gate_droop
      - at most 2.0 mV, stretch
      - 69.48 (missed)
@@ -179,28 +203,28 @@
      - 0.4027
    * - psrr_step
      - at most 100 uV, stretch
-     - 5.351
-     - 5.085
-     - 6.237
-     - 8.763
+     - 5.343
+     - 5.035
+     - 6.265
+     - 8.75
    * - psrr_dc
      - at least 40 dB, stretch
      - 59.14
      - 57.38
-     - 60.19
-     - 59.16
+     - 60.17
+     - 58.93
    * - psrr_clock
      - at least 20 dB, stretch
-     - 6.224 (missed)
-     - 5.676 (missed)
-     - 6.783 (missed)
-     - 6.465 (missed)
+     - 5.829 (missed)
+     - 5.252 (missed)
+     - 6.34 (missed)
+     - 6.009 (missed)
    * - noise_out
      - at most 50 uV, stretch
-     - 64.65 (missed)
-     - 60.38 (missed)
-     - 69.09 (missed)
-     - 70.63 (missed)
+     - 64.55 (missed)
+     - 60.74 (missed)
+     - 69.05 (missed)
+     - 70.61 (missed)
    * - noise_ktc
      - at most 50 uV, stretch
      - 19.86

@@ -643,21 +643,26 @@ Open points
 - Supply rejection at 100 kHz (5.7 to 6.8 dB) and output noise from 1 Hz to
   100 kHz (60 to 71 uV rms) miss their stretch rows at a fifth of the
   current (One fifth of the current).
-- The core's top right, about 60 by 60 um, is empty since the bias grew to
-  55.2 um wide; the floorplan was not redone.
+- The core's top right, empty since the bias grew, now holds the buffer's
+  trim; the floorplan was not otherwise redone.
+- With the trim, row acquisition's error 50 us after the step rose from
+  3.1e-6 to 1.4e-3 mV at tt (extracted, limit 0.5 mV). Its cause was not
+  traced; the trim's shared gate gt, which recovers over tens of
+  microseconds, is the likely path.
+- The trim is found and judged at 125 C only. At 27 C the same code leaves
+  about a fifth of the cancelled offset, which no row judges.
+- Row offset of signoff/olosh_buffer.toml has its worst sample at +3.60 mV
+  against ±4 mV (ff_hot, vin 0.9 V, sample 7) with the trim drawn: the
+  buffer's 159 devices give the extraction another device order and so
+  other draws. The same draw sits near +3.5 mV at every corner; no
+  schematic run of that sample was made.
 - The refresh records (``make records``) with fs_hot's 125 C parameters and
-  the droop row's ten mismatch samples meet ±12 mV at interval 11 (worst
-  -8.38 mV) and miss it at interval 12 (-15.9 mV) and at 15 (-121.5 mV),
-  rerun at a fifth of the current. With nominal devices fs_hot at 1.62 V
-  misses at interval 15 (-14.5 mV). The datasheet limits the hold to
-  interval 11 at 125 C. The sequencer accepts every value, and no row
-  judges holds longer than 10 ms.
-- The model row is met easily at nominal devices, where every droop is a
-  few microvolts and under the row's 50 uV floor; there the model is within
-  14 % of the transistors except at ss_cold, where it gives half of under
-  2 uV. On the ten samples at fs_hot, 1.62 V the agreement is 0.05 to 0.71,
-  the model 18 % low on sample 5 and 22 % high on sample 9. At the full
-  current it was 0.01 to 0.95 with other draws, 24 % low on two samples;
-  the cause of the spread is not found. The records rest on the model, so
-  interval 11's margin at 125 C is thinner than its -8.38 mV suggests
-  (datasheet, Refresh).
+  the droop row's ten mismatch samples meet ±12 mV untrimmed at interval 11
+  (worst -7.86 mV) and miss it at 12 (-15.0 mV); trimmed hot they meet it
+  at interval 14 (worst -7.25 mV) and miss interval 15, the stretch, on
+  sample 3 (-15.2 mV), where the trim's residual offset (-0.068 mV) and
+  the tie gate's drop (0.158 mV) add to 0.23 mV across Mp. The datasheet limits the hold
+  at 125 C to interval 11 untrimmed and 14 trimmed. The model's droop on
+  the trimmed samples is 0.015 to 0.28 of its allowance from the
+  transistors', and untrimmed 0.002 to 0.79 (23 % high on sample 8); the
+  records rest on the model (datasheet, Refresh).

@@ -17,8 +17,7 @@ R1 to R21 were first answered on a core whose input gate and bias were
 schematics with estimated wire loads; their figures below are from the drawn
 core. A fourth round read the signed-off specification and found R22, and a
 reading of the plan's later steps found R23 to R26. R25 is answered at a
-fifth of the current; R23, R24 and R26 belong to the trimmed mode, not built
-yet. A fifth round ran the design at a fifth of the current (start-up with
+fifth of the current, and R23, R24 and R26 with the trimmed mode. A fifth round ran the design at a fifth of the current (start-up with
 mismatch, supply dips, steps and ramps, the latch forced set, the loop over
 96 points of corner, temperature, supply and input) and found R27 and R28.
 Where a test is not built yet, the item stands in ``signoff/pending``.
@@ -264,15 +263,29 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
      - serious
      - The plan trims hot, at 125 C, with a step of 0.12 to 0.2 mV there, by
        steering unit currents between d1 and d2.
-     - Not yet run: the plan's Step 6, trimmed mode (trim search bench,
-       trimmed droop and step rows at every corner).
+     - Bench ``trim`` (olosh/trim.py) searches at 125 C, the rows'
+       temperature, at every corner; rows ``trim_droop`` (ten samples at
+       each of the four corners, worst 0.0286 mV at fs_hot against
+       0.05 mV), ``trim_step`` (0.151 to 0.164 mV nominal) and
+       ``trim_monotonic`` (smallest step 0.128 mV nominal) in ``signoff run
+       signoff/olosh.toml``. The bench also searches at 27 C: the step is
+       1.23 to 1.28 times larger at 125 C, the 27 C codes are larger by that
+       ratio (up to 16 against 13), and, scaled by the measured ratio, give
+       at most 0.0414 mV of droop at 125 C. Off switches are nfets a volt
+       below their sources; a first draft with pfet switches leaked 30 pA
+       each at 125 C and moved code 0 by 0.46 mV (design notes, Offset
+       trim).
    * - R24
      - A search that nulls OUT minus IN in hold cancels the pedestal too,
        leaving Vm at minus the pedestal across Mp.
      - moderate
      - The plan's search reads OUT minus IN late in the sample phase, with
        smp high.
-     - Not yet run: the plan's Step 6, trimmed mode (trim search bench).
+     - Bench ``trim``: benches/trim_search.sp holds SMP high and reads OUT
+       minus IN at the end of each 40 us code; the bench checks that the
+       droop deck's own sample phase agrees at the chosen code (within
+       0.47 uV over every run) and prints the held error at the code, 0.34
+       to 0.78 mV, which keeps the pedestal.
    * - R25
      - At one fifth of the current the load nears weak inversion and the
        buffer's offset sigma rises from about 0.67 to 0.80 mV.
@@ -283,14 +296,20 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        L 33, beyond the kit's pfet_01v8_lvt models (L up to 20.2 um).
      - Rows ``offset`` of signoff/olosh_buffer.toml (worst +1.54 mV,
        ff_hot, vin 0.9 V) and ``droop`` (worst 0.279 mV, fs_hot, 1.62 V),
-       at a fifth of the current.
+       at a fifth of the current. With the trim drawn the buffer's 159
+       devices give other draws: offset worst +3.60 mV (sample 7, near
+       +3.5 mV at every corner), droop worst 0.216 mV, both in CI.
    * - R26
      - A 0.25 mV trim step can't hold interval 15 at 125 C.
      - minor
      - The plan promises interval 14 and makes 15 the stretch, with a step of
        0.12 to 0.2 mV.
-     - Not yet run: the plan's Step 6, trimmed mode (``make records`` with
-       the trimmed model).
+     - ``make records``: bench ``model_trimmed`` fits the model at the hot
+       code on the ten samples at fs_hot, 1.62 V (row model_droop_trimmed
+       holds the model to the transistors there, worst 0.020); trimmed, interval 14 (2.62 s) holds ±12 mV at 125 C on all ten samples
+       (worst -7.25 mV) and interval 15 misses on one (-15.2 mV, sample 3);
+       untrimmed, interval 11 holds and 12 misses
+       (Refresh records). Step 0.152 to 0.160 mV at fs_hot.
    * - R27
      - At a fifth of the current, ``signoff sim signoff/olosh_bias.toml
        startup --samples 10``: the started bias read through one W 1 L 4

@@ -2,15 +2,17 @@
 
 | Parameter | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Droop over 10 ms of hold, 125 C, 1.2 V | at most 2 mV (stretch 0.5 mV) | 0.279 mV | fs_hot, 1.62 V, sample 5 | extracted |
-| Held output minus input, 0.9 and 1.2 V | within ±12 mV | 1.72 mV | ff_hot, 1.2 V, sample 1 | extracted |
-| Settling 50 us after a 0.3 V step, rising and falling | at most 0.5 mV | 5.4e-5 mV | ss_cold | extracted |
-| Buffer phase margin, 10 pF load, 0.9 to 1.2 V | at least 50 deg | 85.4 deg | fs_hot, 1.2 V | extracted |
+| Droop over 10 ms of hold, 125 C, 1.2 V | at most 2 mV (stretch 0.5 mV) | 0.216 mV | fs_hot, 1.62 V, sample 3 | extracted |
+| Droop over 10 ms, 125 C, trimmed hot | project: at most 0.05 mV | 0.0286 mV | fs_hot, 1.62 V, sample 2 | extracted |
+| Trim step at 125 C | project: 0.12 to 0.2 mV | 0.151 to 0.164 mV | ss_cold, ff_hot | extracted |
+| Held output minus input, 0.9 and 1.2 V | within ±12 mV | -1.85 mV | ss_cold, 0.9 V, sample 4 | extracted |
+| Settling 50 us after a 0.3 V step, rising and falling | at most 0.5 mV | 1.4e-3 mV | tt | extracted |
+| Buffer phase margin, 10 pF load, 0.9 to 1.2 V | at least 50 deg | 84.1 deg | fs_hot, 1.2 V | extracted |
 | Bias start-up from a 100 us supply ramp | at most 200 us | 134.5 us | ss_cold | extracted (bias) |
-| Supply current over a refresh, 1.8 V, 27 C | at most 10 uA (project 1.5 uA) | 1.43 uA | tt | extracted |
-| Supply current over a refresh, every corner | project: at most 3 uA | 2.31 uA | ff_hot | extracted |
-| Whole circuit with its sequencer, output minus input | within ±12 mV | 0.62 mV | ff_hot | extracted and RTL |
-| Model droop against transistors (error over max(25 %, 50 uV)) | at most 1 | 0.024 | ss_cold, 1.98 V | model and extracted |
+| Supply current over a refresh, 1.8 V, 27 C | at most 10 uA (project 1.5 uA) | 1.44 uA | tt | extracted |
+| Supply current over a refresh, every corner | project: at most 3 uA | 2.33 uA | ff_hot | extracted |
+| Whole circuit with its sequencer, output minus input | within ±12 mV | 0.66 mV | ff_hot | extracted and RTL |
+| Model droop against transistors (error over max(25 %, 50 uV)) | at most 1 | 0.020 | fs_hot, 1.62 V | model and extracted |
 | Sequencer bench, failed checks | 0 | 0 of 67,883 | no corner | RTL and model |
 | Reset test, unknown output bits | 0 | 0 of 1,369 readings | no corner | RTL |
 | Sequencer routing violations | 0 | 0 | sky130hd | flow |
@@ -23,7 +25,7 @@ between them (capacitance only), with the benches' inverter drivers
 extracted from the kit's sky130_fd_sc_hd__inv_1 layout. Magic's extraction
 counts about 0.41 pF of metal4 over metal3 inside the MIM units on top of
 the kit's MIM model, so the extracted droop reads about 4 % low: with that
-taken out the worst droop is 0.292 mV (datasheet, Characteristics by
+taken out the worst droop is 0.226 mV (datasheet, Characteristics by
 corner).
 
 OLOSH is a sample-and-hold IP for a SKY130 power-management chip. It keeps a
@@ -33,7 +35,9 @@ pfet_01v8_lvt whose source side and n-well follow the output buffer in hold,
 with its gate at VDD, so its channel sees only the buffer's offset. A
 two-stage Miller follower, biased by a beta multiplier, buffers HOLD, and a
 SystemVerilog sequencer on a 100 kHz clock gives the phases. The core draws
-1.43 uA at tt, a fifth of its first design's 7.16 uA.
+1.44 uA at tt, a fifth of its first design's 7.16 uA. Six static pins,
+trim[5:0], cancel the buffer's offset; trimmed at 125 C, the droop falls to
+at most 0.029 mV.
 
 Mp's L is 2.0 um rather than the specification's 0.35 um. At 0.35 um its
 measured leakage at ff, 1.62 V, 125 C would need a buffer offset under
@@ -52,6 +56,71 @@ specification's text, not from any of its rows.
 
 ## Results
 
+### Trimmed mode
+
+trim[5:0] (TRIM5 the sign, TRIM4 to TRIM0 the magnitude, static; all low is
+the untrimmed part) steers units of about 0.17 nA between the buffer's two
+first-stage nodes: a reference of four pfet_01v8_lvt W 1 L 20 in series with
+their gates on the load's, a diode of 26 nfet units W 1 L 8, and 62 units
+in binary groups, each group cascoded onto p or n by an nfet switch, with
+the sign crossing p and n onto d1 and d2. Nothing is added to HOLD, and no
+off switch sees a rail. The part is trimmed hot, at 125 C: bench `trim`
+(olosh/trim.py) reads OUT minus IN at each of the 63 codes with SMP high,
+where HOLD equals IN, picks the code nearest zero and runs the 10 ms droop
+deck with it. From `signoff run signoff/olosh.toml` on the extracted core at
+125 C and each corner's own supply, over the droop row's ten mismatch
+samples (CI's run of this tree):
+
+| | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Codes found hot | -6 to +11 | -6 to +13 | -6 to +10 | -6 to +10 |
+| Droop trimmed, mV (at most 0.05) | 0.0014 | 0.0018 | 0.0017 | 0.0286 |
+| Droop untrimmed, row droop, mV | 0.037 | 0.033 | 0.088 | 0.216 |
+| Step at 125 C, nominal, mV (0.12 to 0.2) | 0.157 | 0.151 | 0.164 | 0.155 |
+| Step at 125 C, samples, mV | 0.153 to 0.162 | 0.146 to 0.156 | 0.159 to 0.168 | 0.152 to 0.160 |
+| Step at 27 C, samples, mV | 0.121 to 0.130 | 0.115 to 0.124 | 0.128 to 0.137 | 0.120 to 0.128 |
+| Smallest of the 62 steps, mV (at least 0.05) | 0.106 | 0.100 | 0.112 | 0.107 |
+| Droop at the 27 C code scaled by the step ratio, mV | 0.0026 | 0.0028 | 0.0016 | 0.0414 |
+| Held error at the code, mV | 0.45 to 0.59 | 0.34 to 0.43 | 0.61 to 0.76 | 0.66 to 0.78 |
+
+The untrimmed droop is the droop row's worst over 1.62 and 1.98 V; at ff,
+1.98 V alone it is 0.034 mV. The held error keeps the pedestal, which the
+trim does not cancel. The codes found at 27 C are larger by the step's
+ratio, 1.23 to 1.28, up to 16 against 13 (ss); scaled by the measured ratio
+they land on the hot code or next to it. Refresh records with the ten
+samples at fs_hot, 1.62 V, trimmed and untrimmed, are in doc/records.rst
+(model, fitted on the extracted core at each sample, ``make records``):
+untrimmed, interval 11 (328 ms) holds ±12 mV at 125 C (worst -7.86 mV) and
+12 misses (-15.0 mV); trimmed, interval 14 (2.62 s) holds (worst -7.25 mV)
+and interval 15, the stretch, misses on one sample of ten (-15.2 mV, sample
+3; the other nine within 8.9 mV). Rows that the trim moved, untrimmed code 0, worst per
+corner tt / ss_cold / ff_hot / fs_hot, commit 8130238 → this tree:
+
+| Row | Limit | 8130238 → this tree |
+|---|---|---|
+| Droop, mV | at most 2 | 0.0336 / 0.0261 / 0.110 / 0.279 → 0.0372 / 0.0332 / 0.0877 / 0.216 |
+| Held output minus input, mV | within ±12 | 1.47 / -1.37 / 1.72 / 1.70 → -1.58 / -1.85 / 1.60 / 1.60 |
+| Settling 50 us after a step, mV | at most 0.5 | 3.1e-6 / 5.4e-5 / 3.1e-6 / 2.4e-7 → 1.4e-3 / 1.3e-3 / 7.4e-4 / 8.9e-5 |
+| Phase margin, deg | at least 50 (project 60) | 92.4 / 97.9 / 87.3 / 85.4 → 90.5 / 95.0 / 86.0 / 84.1 |
+| Supply current, uA | at most 3 (tt 1.5) | 1.43 / 1.01 / 2.31 / 2.24 → 1.44 / 1.02 / 2.33 / 2.26 |
+| Whole circuit with its sequencer, mV | within ±12 | 0.37 / 0.21 / 0.62 / 0.57 → 0.39 / 0.23 / 0.66 / 0.65 |
+
+The buffer now holds 159 devices, so the flat extraction's device order,
+which the kit's mismatch draws follow, changed again: droop and held error
+are ten other draws. The settling error at 50 us rose a thousandfold, still
+360 times under its limit; its cause was not traced (the trim's shared gate
+gt, which recovers over tens of microseconds, is the likely path). The trim
+draws about 15 nA. The model rows moved with the draws (droop agreement
+worst 0.020, held error worst 0.725 mV), supply rejection at 100 kHz fell
+0.4 dB (5.3 to 6.3 dB, a stretch row still missed), and the other rows moved
+in their third or fourth digit (doc/datasheet_table.rst against its previous
+version). Row model_droop_trimmed holds the model to the transistors at the
+trimmed code too: worst 0.023 (ss_cold, 1.98 V).
+
+![droop against trim code at fs_hot](doc/plot_trim.png)
+
+### One fifth of the current
+
 Every row at every corner, the model's parameters, the comparison with a
 plain transmission gate, the curves and the layouts are in the datasheet.
 Every branch now runs at a fifth of the first design's current: two bias
@@ -59,8 +128,8 @@ branches of 0.05 uA, 0.1 uA out of the bias into NBIAS, a 0.2 uA tail and a
 1.0 uA second stage at tt. The table gives each row's worst value at each
 corner, over its samples, supplies and input levels, as *before → after*.
 Before is `signoff run signoff/olosh.toml` at commit 6741a26, at the full
-current with the whole core drawn; after is the same run on this tree. Both
-run on the flat extraction of the drawn core. Each run leaves its values in
+current with the whole core drawn; after is the same run at commit 8130238,
+before the trim. Both run on the flat extraction of the drawn core. Each run leaves its values in
 build/signoff/olosh/spec/values.csv of the tree that it ran in. The supply
 current at ss_cold, ff_hot and fs_hot before is `signoff sim
 signoff/olosh.toml supply` at commit 13cdab9 (the same design with the
@@ -149,7 +218,7 @@ the kit's MIM model. From the units' area, 16 × 17.53 × 17.53 um², and the
 extraction rule's coefficient of 84.03 aF/um² (metal4 over metal3, the
 kit's nominal extraction style) that is 0.413 pF, computed by hand. The
 datasheet gives the droop and the hold capacitance both as extracted and
-with it taken out: the worst droop is 0.292 mV, and the hold capacitance at
+with it taken out: the worst droop is 0.226 mV, and the hold capacitance at
 cap low 8.90 pF against the capacitor row's 8.8 pF.
 
 The core, olosh_core, is 168.4 × 143.0 um (24,069 um², signoff's area of
@@ -190,15 +259,19 @@ cell at the four corners:
 |---|---|---|---|
 | signoff/olosh_hold_switch.toml | HOLD leakage at 5 mV, 125 C | at most 1.76 pA | 0.632 pA, fs_hot, 1.62 V |
 | signoff/olosh_hold_cap.toml | HOLD to VSS | at least 8.8 pF | 9.31 pF, ff_hot and fs_hot |
-| signoff/olosh_buffer.toml | offset as a follower, 10 samples | within ±4 mV | +1.54 mV, ff_hot, vin 0.9 V |
+| signoff/olosh_buffer.toml | offset as a follower, 10 samples, trim at code 0 | within ±4 mV | +3.60 mV, ff_hot, vin 0.9 V, sample 7 |
 | signoff/olosh_input_gate.toml | leakage from MID at 1.2 V into IN at 0 V, 125 C, 1.62 and 1.98 V | at most 10 nA | 4.24 nA, fs_hot, 1.62 V |
 | signoff/olosh_bias.toml | bias released from zero current | at most 200 us | 22.1 us, ss_cold |
 | signoff/olosh_bias.toml | start-up chain's current over a branch | at most 0.1 | 1.6e-4, ff_hot |
-| signoff/olosh_core.toml | held output minus input, vin 0.9 and 1.2 V, nominal devices | within ±12 mV | 0.61 mV, ff_hot, vin 1.2 V |
+| signoff/olosh_core.toml | held output minus input, vin 0.9 and 1.2 V, nominal devices | within ±12 mV | 0.659 mV, ff_hot, vin 1.2 V |
 | signoff/olosh_core.toml | largest switching net's coupling to HOLD | at most 0.1 fF | 0.0937 fF, gp |
 
 The core's configuration also checks its LEF (twelve pins, size, and no metal
-outside a pin or an obstruction). The input gate's row is a project row:
+outside a pin or an obstruction). The buffer's offset row moved from
++1.54 to +3.60 mV at worst with the trim drawn: its 159 devices give the
+extraction another order and so other draws; that sample sits near
++3.5 mV at every corner, and no schematic run of it was made. The input
+gate's row is a project row:
 its leakage flows through the tie gate in hold, and the drop it makes
 there enters Mp's offset.
 
@@ -207,9 +280,10 @@ Planted faults, each a patch in tests/faults/ applied to a copy:
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_dead | the start-up injector's gate on VSS, schematic and layout | row dead_start, at tt and ss_cold, here and in signoff/olosh_bias.toml |
-| pair_width | one pair device at W 0.42 um a unit, schematic and layout | row hold_error (-113 to -60 mV) |
+| pair_width | one pair device at W 0.42 um a unit, schematic and layout | row hold_error (-111 to -59 mV) |
 | pair_width_model | the same patch | the model's held-error row (-105 to -79 mV) |
 | no_gap | tie rises on the edge where smp falls | row logic_bench (148 failed checks) |
+| trim_unit_length | the 62 trim units at L 4 while the diode keeps L 8, schematic and layout | row trim_step (0.300 to 0.321 mV against at most 0.2) |
 | well_strap | Mp's n-tap on VDD in the layout | lvs in signoff/olosh_hold_switch.toml |
 
 The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd
@@ -224,15 +298,15 @@ KLayout DRC.
 `make crossings` runs every bench once more at the points of the
 specification's ranges that the locked corners leave out (doc/crossings.rst).
 Every row was met there, on the extracted core, with the supply current
-under the project's 3 uA at each of them. `make records` runs the channel
-model for 12 s at intervals 6, 11, 12 and 15 with each corner's parameters
-at 125 C (Refresh records), the model refitted from the block runs at each
-corner on this design. With mismatch at fs_hot, intervals 12 and 15 miss
-±12 mV, and interval 11 holds with a worst of -8.38 mV, so the datasheet
-limits the hold to interval 11 at 125 C. On that sample the model's droop
-is 18 % below the transistors' (datasheet, Refresh). With nominal devices
-fs_hot at 1.62 V now misses at interval 15 (-14.5 mV), where it held at the
-full current.
+under the project's 3 uA at each of them (run at commit 6a4f3ef, before the
+trim; not rerun since). `make records` runs the channel model for 12 s at
+intervals 6 and 11 to 15 with each corner's parameters at 125 C (Refresh
+records), the model refitted from the block runs on this design. With the
+ten samples at fs_hot, 1.62 V, untrimmed, interval 11 holds (worst
+-7.86 mV) and 12 misses; trimmed hot, interval 14 holds (worst -7.25 mV)
+and 15 misses on one sample (-15.2 mV). The datasheet limits the hold at
+125 C to interval 11 untrimmed and interval 14 trimmed. With nominal
+devices every corner holds interval 15 (fs_hot, 1.62 V: -9.26 mV).
 
 `signoff/pending` is empty: every row, cell and fault of the specification
 is built, and every cell of the core is drawn.
