@@ -355,9 +355,9 @@ cancels barely moves. **OLOSH is trimmed hot, at 125 C.** The trim search
 (bench ``trim``, olosh/trim.py) holds SMP high and TIE low, steps through
 all 63 codes, 40 us each, and reads OUT minus IN at the end of each, where
 HOLD equals IN, so neither the pedestal nor the tie gate's drop enters, as a
-tester reads the part. It picks the code of least |OUT - IN| and runs the
-10 ms droop deck with it. The held error at that code still carries the
-pedestal, 0.34 to 0.78 mV. A code found at 27 C, scaled by the step's
+tester reads the part. It picks the code whose OUT minus IN is nearest
+zero and runs the 10 ms droop deck with it. The held error at that code
+still carries the pedestal, 0.34 to 0.78 mV. A code found at 27 C, scaled by the step's
 measured ratio between the temperatures, is printed beside it.
 
 From ``signoff run signoff/olosh.toml`` (CI) on the extracted core, at
