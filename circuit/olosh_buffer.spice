@@ -180,6 +180,8 @@ xub4_16 gb4 gt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 * nfets that cascode each group onto p or n, and p and n onto d1 and d2.
 * An on switch's source sits a Vgs under its gate, so an off switch has its
 * gate a volt under its source: no path from a rail or between d1 and d2.
+* W 0.42 L 0.5: a switch carries at most 2.7 nA, so the narrowest device
+* does; L 0.5 for little off current and junction at 125 C.
 xsp0 ga0 trim0_n p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn0 ga0 TRIM0 n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp1 ga1 trim1_n p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
