@@ -6,9 +6,9 @@ of a SKY130 power-management chip sleeps, and refreshes it at an interval set
 by pins. Its hold switch Mp is a pfet_01v8_lvt whose source side and n-well
 are tied to the output buffer during hold, with its gate at VDD, so Mp's
 channel and drain junction see only the buffer's offset. At 125 C the held
-output droops by at most 0.216 mV over 10 ms at every corner with mismatch
-(0.226 mV with the extraction's MIM over-count taken out), and by at most
-0.029 mV once trimmed hot with the six trim pins, where a plain
+output droops by at most 0.216 mV over 10 ms at every corner on ten mismatch
+samples (0.226 mV with the extraction's MIM over-count taken out), and by at
+most 0.029 mV once trimmed hot with the six trim pins, where a plain
 transmission gate of minimum lvt devices on the same capacitor loses 15 to
 289 mV. The core draws 1.44 uA at tt and at most 2.33 uA at the corners.
 
@@ -55,7 +55,7 @@ Summary
    * - Droop over 10 ms of hold, 125 C, 1.2 V
      - at most 2 mV (stretch 0.5 mV)
      - 0.216 mV
-     - fs_hot, 1.62 V, sample 3
+     - worst of ten samples, fs_hot, 1.62 V, sample 3
      - extracted
    * - Droop over 10 ms, 125 C, trimmed hot
      - project: at most 0.05 mV
@@ -70,7 +70,7 @@ Summary
    * - Held output minus input, 0.9 and 1.2 V
      - within ±12 mV
      - -1.85 mV
-     - ss_cold, 0.9 V, sample 4
+     - worst of ten samples, ss_cold, 0.9 V, sample 4
      - extracted
    * - Settling 50 us after a 0.3 V step, rising and falling
      - at most 0.5 mV
@@ -314,13 +314,15 @@ The interval pins pass a two-flop synchroniser, and a value is taken only
 when two successive samples agree. A shorter value taken during a hold ends
 it within one new interval plus the four-cycle lead.
 
-At 125 C the hold should not exceed interval 11 (328 ms) untrimmed, or
-interval 14 (2.62 s) trimmed hot (Trimmed mode). The refresh records at
-fs_hot, 1.62 V, with the droop row's ten mismatch samples meet ±12 mV
-untrimmed at interval 11 (worst -7.86 mV, sample 3) and miss it at interval
-12 (up to -15.0 mV); trimmed, they meet it at interval 14 (worst -7.25 mV,
-sample 3) and miss interval 15 on that sample alone (-15.2 mV; the other
-nine within 8.9 mV) (model, fitted on the extracted core, Refresh records).
+At 125 C an untrimmed part near 3 sigma of the buffer's offset leaves
+±12 mV before interval 11 ends. The ten samples' records meet it there, but
+no untrimmed hold longer than 10 ms is characterised beyond those samples.
+Trimmed hot (Trimmed mode), the hold should not exceed interval 14 (2.62 s).
+The refresh records at fs_hot, 1.62 V, with the droop row's ten mismatch
+samples meet ±12 mV untrimmed at interval 11 (worst -7.86 mV, sample 3) and
+miss it at interval 12 (up to -15.0 mV); trimmed, they meet it at interval
+14 (worst -7.25 mV, sample 3) and miss interval 15 on that sample alone
+(-15.2 mV; the other nine within 8.9 mV) (model, fitted on the extracted core, Refresh records).
 With nominal devices every corner meets it at interval 15 (fs_hot, 1.62 V:
 -9.26 mV). The sequencer does not limit the interval by itself.
 
@@ -500,10 +502,11 @@ that corner:
 The capacitances are row ``capacitance`` of ``signoff run
 signoff/olosh_hold_cap.toml``; ff_hot and fs_hot take the kit's cap-low
 model. Without the over-count the capacitor keeps 8.90 pF against its own
-row's 8.8 pF, and the worst droop, 0.226 mV, keeps the stretch row's
-0.5 mV. The excess measured earlier on the bare array, 457 fF (notes, Extracted
-MIM capacitance reads high), is 44 fF above this area term; the same rules'
-fringe terms, which the area term leaves out, were not computed.
+row's 8.8 pF, and the ten samples' worst droop, 0.226 mV, is inside the
+stretch row's 0.5 mV, which a part near 3 sigma of the buffer's offset
+misses. The excess measured earlier on the bare array, 457 fF (notes,
+Extracted MIM capacitance reads high), is 44 fF above this area term; the
+same rules' fringe terms, which the area term leaves out, were not computed.
 
 Each drawn cell and the core also pass a configuration of their own (drc
 with KLayout's deck and Magic's full rules, lvs, and rows on the cell's

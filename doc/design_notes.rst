@@ -661,8 +661,11 @@ Open points
   (worst -7.86 mV) and miss it at 12 (-15.0 mV); trimmed hot they meet it
   at interval 14 (worst -7.25 mV) and miss interval 15, the stretch, on
   sample 3 (-15.2 mV), where the trim's residual offset (-0.068 mV) and
-  the tie gate's drop (0.158 mV) add to 0.23 mV across Mp. The datasheet limits the hold
-  at 125 C to interval 11 untrimmed and 14 trimmed. The model's droop on
-  the trimmed samples is 0.015 to 0.28 of its allowance from the
-  transistors', and untrimmed 0.002 to 0.79 (23 % high on sample 8); the
-  records rest on the model (datasheet, Refresh).
+  the tie gate's drop (0.158 mV) add to 0.23 mV across Mp. An untrimmed
+  part near 3 sigma of the buffer's offset leaves ±12 mV before interval 11
+  ends, and no untrimmed hold longer than 10 ms is characterised beyond the
+  ten samples. The datasheet limits the trimmed hold at 125 C to
+  interval 14. The model's droop on the trimmed samples is 0.015 to 0.28
+  of its allowance from the transistors', and untrimmed 0.002 to 0.79
+  (23 % high on sample 8); the records rest on the model (datasheet,
+  Refresh).

@@ -337,3 +337,9 @@ Where a test is not built yet, the item stands in ``signoff/pending``.
        ramps of 1 us to 10 ms) left the latch set with the core dead.
      - Brown-out, step and ramp runs on the schematic, outside CI (notes, One
        fifth of the current).
+   * - R29
+     - A part near 3 sigma of buffer offset droops over 0.5 mV and leaves
+       ±12 mV before interval 11 ends.
+     - minor
+     - The datasheet states these figures for the ten samples only.
+     - Flat extraction at fs_hot, outside CI.

@@ -2,10 +2,10 @@
 
 | Parameter | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Droop over 10 ms of hold, 125 C, 1.2 V | at most 2 mV (stretch 0.5 mV) | 0.216 mV | fs_hot, 1.62 V, sample 3 | extracted |
+| Droop over 10 ms of hold, 125 C, 1.2 V | at most 2 mV (stretch 0.5 mV) | 0.216 mV | worst of ten samples, fs_hot, 1.62 V, sample 3 | extracted |
 | Droop over 10 ms, 125 C, trimmed hot | project: at most 0.05 mV | 0.0286 mV | fs_hot, 1.62 V, sample 2 | extracted |
 | Trim step at 125 C | project: 0.12 to 0.2 mV | 0.151 to 0.164 mV | ss_cold, ff_hot | extracted |
-| Held output minus input, 0.9 and 1.2 V | within ±12 mV | -1.85 mV | ss_cold, 0.9 V, sample 4 | extracted |
+| Held output minus input, 0.9 and 1.2 V | within ±12 mV | -1.85 mV | worst of ten samples, ss_cold, 0.9 V, sample 4 | extracted |
 | Settling 50 us after a 0.3 V step, rising and falling | at most 0.5 mV | 1.4e-3 mV | tt | extracted |
 | Buffer phase margin, 10 pF load, 0.9 to 1.2 V | at least 50 deg | 84.1 deg | fs_hot, 1.2 V | extracted |
 | Bias start-up from a 100 us supply ramp | at most 200 us | 134.5 us | ss_cold | extracted (bias) |
@@ -25,8 +25,8 @@ between them (capacitance only), with the benches' inverter drivers
 extracted from the kit's sky130_fd_sc_hd__inv_1 layout. Magic's extraction
 counts about 0.41 pF of metal4 over metal3 inside the MIM units on top of
 the kit's MIM model, so the extracted droop reads about 4 % low: with that
-taken out the worst droop is 0.226 mV (datasheet, Characteristics by
-corner).
+taken out the ten samples' worst droop is 0.226 mV (datasheet,
+Characteristics by corner).
 
 OLOSH is a sample-and-hold IP for a SKY130 power-management chip. It keeps a
 reference voltage on a 10 pF MIM capacitor while the chip's bandgap sleeps,
@@ -90,11 +90,13 @@ ratio, 1.23 to 1.28, up to 16 against 13 (ss); scaled by the measured ratio
 they land on the hot code or next to it. Refresh records with the ten
 samples at fs_hot, 1.62 V, trimmed and untrimmed, are in doc/records.rst
 (model, fitted on the extracted core at each sample, ``make records``):
-untrimmed, interval 11 (328 ms) holds ±12 mV at 125 C (worst -7.86 mV) and
-12 misses (-15.0 mV); trimmed, interval 14 (2.62 s) holds (worst -7.25 mV)
-and interval 15, the stretch, misses on one sample of ten (-15.2 mV, sample
-3; the other nine within 8.9 mV). Rows that the trim moved, untrimmed code 0, worst per
-corner tt / ss_cold / ff_hot / fs_hot, commit 8130238 → this tree:
+untrimmed, interval 11 (328 ms) holds ±12 mV at 125 C on those samples
+(worst -7.86 mV) and 12 misses (-15.0 mV); trimmed, interval 14 (2.62 s)
+holds (worst -7.25 mV) and interval 15, the stretch, misses on one sample of
+ten (-15.2 mV, sample 3; the other nine within 8.9 mV). An untrimmed part
+near 3 sigma of the buffer's offset leaves ±12 mV at 125 C before interval
+11 ends. Rows that the trim moved, untrimmed code 0, worst per corner tt /
+ss_cold / ff_hot / fs_hot, commit 8130238 → this tree:
 
 | Row | Limit | 8130238 → this tree |
 |---|---|---|
@@ -218,8 +220,8 @@ the kit's MIM model. From the units' area, 16 × 17.53 × 17.53 um², and the
 extraction rule's coefficient of 84.03 aF/um² (metal4 over metal3, the
 kit's nominal extraction style) that is 0.413 pF, computed by hand. The
 datasheet gives the droop and the hold capacitance both as extracted and
-with it taken out: the worst droop is 0.226 mV, and the hold capacitance at
-cap low 8.90 pF against the capacitor row's 8.8 pF.
+with it taken out: the ten samples' worst droop is 0.226 mV, and the hold
+capacitance at cap low 8.90 pF against the capacitor row's 8.8 pF.
 
 The core, olosh_core, is 168.4 × 143.0 um (24,069 um², signoff's area of
 the drawn layout); the bias grew from 36.0 to 55.2 um wide for its longer
@@ -304,8 +306,10 @@ intervals 6 and 11 to 15 with each corner's parameters at 125 C (Refresh
 records), the model refitted from the block runs on this design. With the
 ten samples at fs_hot, 1.62 V, untrimmed, interval 11 holds (worst
 -7.86 mV) and 12 misses; trimmed hot, interval 14 holds (worst -7.25 mV)
-and 15 misses on one sample (-15.2 mV). The datasheet limits the hold at
-125 C to interval 11 untrimmed and interval 14 trimmed. With nominal
+and 15 misses on one sample (-15.2 mV). At 125 C an untrimmed part near
+3 sigma of the buffer's offset leaves ±12 mV before interval 11 ends, and no
+untrimmed hold longer than 10 ms is characterised beyond the ten samples.
+The datasheet limits the trimmed hold at 125 C to interval 14. With nominal
 devices every corner holds interval 15 (fs_hot, 1.62 V: -9.26 mV).
 
 `signoff/pending` is empty: every row, cell and fault of the specification
