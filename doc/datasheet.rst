@@ -322,9 +322,9 @@ The refresh records at fs_hot, 1.62 V, with the droop row's ten mismatch
 samples meet ±12 mV untrimmed at interval 11 (worst -7.86 mV, sample 3) and
 miss it at interval 12 (up to -15.0 mV); trimmed, they meet it at interval
 14 (worst -7.25 mV, sample 3) and miss interval 15 on that sample alone
-(-15.2 mV; the other nine within 8.9 mV) (model, fitted on the extracted core, Refresh records).
-With nominal devices every corner meets it at interval 15 (fs_hot, 1.62 V:
--9.26 mV). The sequencer does not limit the interval by itself.
+(-15.2 mV; the other nine within 8.9 mV) (model, fitted on the extracted
+core, Refresh records). With nominal devices every corner meets it at
+interval 15 (fs_hot, 1.62 V: -9.26 mV). The sequencer does not limit the interval by itself.
 
 The records rest on the model. On the ten trimmed samples its 10 ms droop's
 error from the transistors', over the larger of 25 % and 50 uV, is 0.015 to

@@ -93,10 +93,9 @@ samples at fs_hot, 1.62 V, trimmed and untrimmed, are in doc/records.rst
 untrimmed, interval 11 (328 ms) holds ±12 mV at 125 C on those samples
 (worst -7.86 mV) and 12 misses (-15.0 mV); trimmed, interval 14 (2.62 s)
 holds (worst -7.25 mV) and interval 15, the stretch, misses on one sample of
-ten (-15.2 mV, sample 3; the other nine within 8.9 mV). An untrimmed part
-near 3 sigma of the buffer's offset leaves ±12 mV at 125 C before interval
-11 ends. Rows that the trim moved, untrimmed code 0, worst per corner tt /
-ss_cold / ff_hot / fs_hot, commit 8130238 → this tree:
+ten (-15.2 mV, sample 3; the other nine within 8.9 mV). Rows that the trim
+moved, untrimmed code 0, worst per corner tt / ss_cold / ff_hot / fs_hot,
+commit 8130238 → this tree:
 
 | Row | Limit | 8130238 → this tree |
 |---|---|---|
